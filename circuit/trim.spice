@@ -1,0 +1,39 @@
+* Tank trim bank
+
+.subckt trim a b t0 t1 t2 vss
+
+* bit 0, two 5 fF units in series
+XCa0 a s0a cap_cmim w=1.8u l=1.8u
+XM0 s0a g0 s0b vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XCb0 s0b b cap_cmim w=1.8u l=1.8u
+
+* bit 1, two units a side
+XCa1 a s1a cap_cmim w=1.8u l=3.6u
+XM1 s1a g1 s1b vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XCb1 s1b b cap_cmim w=1.8u l=3.6u
+
+* bit 2, four units a side
+* Switch width follows the bit, so each bit adds the same loss to the tank.
+XCa2 a s2a cap_cmim w=3.6u l=3.6u
+XM2 s2a g2 s2b vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XCb2 s2b b cap_cmim w=3.6u l=3.6u
+
+* switch nodes held at vss
+XRs0a s0a vss vss rppd w=0.5u l=38.2u
+XRs0b s0b vss vss rppd w=0.5u l=38.2u
+XRs1a s1a vss vss rppd w=0.5u l=38.2u
+XRs1b s1b vss vss rppd w=0.5u l=38.2u
+XRs2a s2a vss vss rppd w=0.5u l=38.2u
+XRs2b s2b vss vss rppd w=0.5u l=38.2u
+
+* gate feeds, 20 kohm keeps each gate floating at RF
+XRg0 t0 g0 vss rppd w=0.5u l=38.2u
+XRg1 t1 g1 vss rppd w=0.5u l=38.2u
+XRg2 t2 g2 vss rppd w=0.5u l=38.2u
+
+* pull-downs, open pins give code 0
+XRp0 t0 vss vss rppd w=0.5u l=96u
+XRp1 t1 vss vss rppd w=0.5u l=96u
+XRp2 t2 vss vss rppd w=0.5u l=96u
+
+.ends
