@@ -1,0 +1,34 @@
+# anotau: the channel, its tests and its benches
+
+PYTHON ?= python3
+VENV := .venv
+CONFIG := signoff/anotau.toml
+CORNER ?= typical
+BENCHES := ac p1db power vce stability
+
+.PHONY: setup channel test signoff pending $(BENCHES)
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	$(VENV)/bin/pip install --no-cache-dir --quiet --no-deps -e .
+	touch $@
+
+# the main job: the whole channel at the typical corner
+channel: setup
+	signoff sim $(CONFIG) ac --corner typical --samples 0
+
+test: setup
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+pending:
+	cat signoff/pending
+
+# one bench at one corner, for example: make stability CORNER=slow
+$(BENCHES): setup
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --out build/bench_$@_$(CORNER)
