@@ -6,7 +6,7 @@ CONFIG := signoff/anotau.toml
 CORNER ?= typical
 BENCHES := ac p1db power vce stability
 
-.PHONY: setup channel test signoff pending $(BENCHES)
+.PHONY: setup channel test signoff pending plots $(BENCHES)
 
 setup: $(VENV)/.installed
 
@@ -28,6 +28,10 @@ signoff: setup
 
 pending:
 	cat signoff/pending
+
+# README plot, from the typical ac run of the last sign-off
+plots: setup
+	$(VENV)/bin/python doc/plot_response.py build/signoff/anotau/spec/ac/typical doc/response_typical.png
 
 # one bench at one corner, for example: make stability CORNER=slow
 $(BENCHES): setup

@@ -5,16 +5,19 @@
 * coupling from the input follower, 2 pF is 2.8 ohm at 28 GHz
 XCc1 in la cap_cmim w=36.5u l=36.5u
 
-* all-pass transistor, 2 emitters at 1.5 mA each
+* all-pass transistor, 2 emitters at about 1.3 mA each
 XQ1 out la emit vss npn13G2 Nx=2
 * R1 and R2 share one width, so their ratio holds
-XR1 emit vss vss rppd w=8u l=2.6u
+* 100 ohm with re and RE sets gm_eff for the all-pass balance
+XR1 emit vss vss rppd w=8u l=2.8u
+* gain capacitor, 4.6 fF, more tilts abs(T) upward in the band
 XC2 emit vss cap_cmim w=1.7u l=1.7u
+* 56 ohm damps the tank and sets K near 0.4
 XR2 top out vss rppd w=8u l=1.45u
 * tank capacitor, with the bank at code 3 it sets f0 to 28 GHz
 XC1 lb out cap_cmim w=4.15u l=4.15u
 
-* rail decoupling, damped against the 1 nH feed
+* rail decoupling, 8 pF damped by 12 ohm against the 1 nH feed
 XC3 vdd rail cap_cmim w=73u l=73u
 XR3 rail vss vss rppd w=20u l=0.65u
 
@@ -27,13 +30,20 @@ XCtop top vss cap_cmim w=40.8u l=40.8u
 * base bias replica
 * Qrep at 0.2 mA with Rrep repeats Vbe + Ic R1 of Q1, so Q1 runs at 3 mA
 * whatever the supply.
+* 20 kohm and 0.2 pF tap, same base-current drop as the reference
 XRtap vt tap vss rppd w=0.5u l=38.2u
 XCtap tap vss cap_cmim w=11.6u l=11.6u
 XQsink pgate tap vss vss npn13G2 Nx=1
 XMp1 pgate pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.0p as=4.0p pd=22u ps=22u
 XMp2 rep pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.0p as=4.0p pd=22u ps=22u
 XQrep rep rep repe vss npn13G2 Nx=1
+* 1.9 kohm puts 2.6 mA in Q1 at typical
 XRrep repe vss vss rppd w=0.5u l=3.38u
+* 1 kohm base feed, negligible beside the follower's drive
 XRbase rep la vss rppd w=0.5u l=1.65u
+
+* wire load, estimated
+* 10 um of Metal2 from Q1's emitter to R1 and C2
+Cw_emit emit vss 2f
 
 .ends

@@ -7,10 +7,11 @@ XCin in base cap_cmim w=25.8u l=25.8u
 * base bias, about 50 mV below vdd at 6 uA base current
 XRbias vdd base vss rppd w=0.5u l=15.1u
 
-* base stopper
-* 150 ohm makes the follower's output inductive by about 50 pH, which brings the
-* core's pole pair down onto its zero pair (the follower only drives the poles).
-XRstop base qbase vss rppd w=2u l=0.885u
+* base stopper, 180 ohm
+* With it the follower's output impedance rises with frequency, like 50 pH
+* in series. That brings the core's pole pair down onto its zero pair, because
+* the drive acts on the poles only.
+XRstop base qbase vss rppd w=2u l=1.115u
 
 * follower, 4 emitters keep the 6.3 mA peak at 1.6 mA each
 XQf collector qbase out vss npn13G2 Nx=4
@@ -25,5 +26,9 @@ XCtap tap vss cap_cmim w=25.8u l=25.8u
 * sink, 20 emitters at the reference density give 4 mA
 XQs1 out tap vss vss npn13G2 Nx=10
 XQs2 out tap vss vss npn13G2 Nx=10
+
+* wire load, estimated
+* 30 um of Metal3 from Cin to the stopper
+Cw_base base vss 3f
 
 .ends

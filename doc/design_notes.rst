@@ -13,15 +13,15 @@ The load copy's bias was fed from an ideal 200 uA source. Before its mirror cond
 
 Gain capacitor tilted the response
 ----------------------------------
-With C2 at 60 fF the emitter degeneration fell away inside the band, and abs(T) rose by 7 dB from 24 to 50 GHz, a ripple of 6.8 dB. C2 is now a 1.7 um square MIM of about 4.6 fF, which leaves the ripple at 0.66 dB.
+With C2 at 60 fF the emitter degeneration fell away inside the band, and abs(T) rose by 7 dB from 24 to 50 GHz, a ripple of 6.8 dB. C2 is now a 1.7 um square MIM of about 4.6 fF, which leaves the ripple at 0.50 dB in the final design.
 
 Host rail entered the all-pass balance
 --------------------------------------
-On a stiff host rail the ripple was 1.81 dB against 0.91 dB on the 1 nH feed, and Qz fell from 1.84 to 1.58. The input follower's collector current and R2's top shared the rail, which is a few ohms at 28 GHz. R2's top and the follower's collector now each have a 10 ohm feed and a local MIM, and at typical the two feeds now agree within 0.05 GHz in f0 and 0.04 dB in ripple.
+On a stiff host rail the ripple was 1.81 dB against 0.91 dB on the 1 nH feed, and Qz fell from 1.84 to 1.58. The input follower's collector current and R2's top shared the rail, which is a few ohms at 28 GHz. R2's top and the follower's collector now each have a 10 ohm feed and a local MIM, and at typical the two feeds now agree within 0.06 in Q_D and 0.02 dB in ripple.
 
 Zero and pole pairs apart
 -------------------------
-The fit's rms error was 0.6 dB, three times the project's 0.2 dB row, with a dip below f0 and a peak above it. A fit with separate zero and pole frequencies matched within 0.005 dB and put the poles 5 % above the zeros (27.1 and 28.6 GHz). Collector capacitance moved the poles up, not down, and the lb wire load moved both pairs together. The input follower's drive impedance moves only the poles. A series inductance of 50 pH in the drive brought the poles down to 27.0 GHz, onto the zeros at 27.1 GHz. The same effect is made with a 150 ohm base stopper in the input follower, whose output impedance then rises with frequency. The fit error is now 0.03 dB at typical and 0.14 dB at the fast corner.
+The fit's rms error was 0.6 dB, three times the project's 0.2 dB row, with a dip below f0 and a peak above it. A fit with separate zero and pole frequencies matched within 0.005 dB and put the poles 5 % above the zeros (27.1 and 28.6 GHz). Collector capacitance moved the poles up, not down, and the lb wire load moved both pairs together. The input follower's drive impedance moves only the poles. A series inductance of 50 pH in the drive brought the poles down to 27.0 GHz, onto the zeros at 27.1 GHz. The same effect is made with a base stopper in the input follower, whose output impedance then rises with frequency. At 150 ohm the fast corner still left 0.25 dB once the wire loads were added, so the stopper is 180 ohm and R1 was raised from 93 to 100 ohm to keep the balance. The fit error is now 0.03 dB at typical and 0.14 dB at the fast corner.
 
 Trim bits smaller than drawn
 ----------------------------

@@ -15,7 +15,7 @@ The architecture was reviewed before any design work, by reading and hand calcul
    * - DR1
      - serious
      - The design relations left out the input follower's output impedance, which damps only the poles. At the first design point dtau fell to 20.4 ps at the slow corner.
-     - The whole channel is simulated, followers included, and sized on it. Simulated dtau is 42.3 ps at typical and 34.6 ps at slow, well above the relations' 30 ps, so the relations underestimate the tank's Q here.
+     - The whole channel is simulated, followers included, and sized on it. Simulated dtau is 40.7 ps at typical and 33.0 ps at slow, well above the relations' 30 ps, so the relations underestimate the tank's Q here.
      - ac bench, rows qd, dtau and qd_typical at every corner.
    * - DR2
      - serious
@@ -35,7 +35,7 @@ The architecture was reviewed before any design work, by reading and hand calcul
    * - DR5
      - serious
      - The trim bank could not meet its ESR, range and LSB together.
-     - Unit MIM of 5 fF (1.8 um square), bits of 1, 2 and 4 units a side, switches of 2, 4 and 8 um. The range is 29.3 to 26.5 GHz at typical with steps of 0.32 to 0.50 GHz.
+     - Unit MIM of 5 fF (1.8 um square), bits of 1, 2 and 4 units a side, switches of 2, 4 and 8 um. The range is 29.1 to 26.3 GHz at typical, with steps of 0.30 to 0.50 GHz at every corner.
      - ac bench: f0 at every code, trim_step_min and trim_step_max rows.
    * - DR6
      - serious
@@ -50,7 +50,7 @@ The architecture was reviewed before any design work, by reading and hand calcul
    * - DR8
      - minor
      - Collector capacitance was expected to move only the poles and tilt abs(T).
-     - In this circuit the pole and zero pairs came apart by 5 % for another reason, the follower's drive impedance (see the design notes). A 150 ohm base stopper aligns them, and the collector keeps its 5 fF wire estimate.
+     - In this circuit the pole and zero pairs came apart by 5 % for another reason, the follower's drive impedance (see the design notes). A 180 ohm base stopper aligns them, and the collector keeps its 5 fF wire estimate.
      - ac bench ripple and fit error at every corner.
    * - DR9
      - minor
@@ -70,7 +70,7 @@ The architecture was reviewed before any design work, by reading and hand calcul
    * - DR12
      - serious
      - With C3 damped, the macro's rail is several ohms at 28 GHz. The input follower's bridge current moves it, and R2 carries that into the balance, so the trim depends on the host's supply impedance.
-     - The case held. Before the fix the ripple was 0.91 dB on the 1 nH feed and 1.81 dB on a stiff rail. R2's top and the input follower's collector now each have a 10 ohm rppd feed and a local MIM (2.5 pF and 2 pF), so the RF current stays local. Both feeds now give 0.66 and 0.62 dB at typical.
+     - The case held. Before the fix the ripple was 0.91 dB on the 1 nH feed and 1.81 dB on a stiff rail. R2's top and the input follower's collector now each have a 10 ohm rppd feed and a local MIM (2.5 pF and 2 pF), so the RF current stays local. The two feeds now give 0.50 and 0.51 dB at typical.
      - ac bench runs the 1 nH feed and a stiff rail. Rows f0_stiff, dtau_stiff, qd_stiff, ripple_stiff and the stiff fit errors hold the second at every corner.
    * - DR13
      - serious
