@@ -22,7 +22,7 @@ FEEDS = {"": "1n", "_stiff": "1p"}
 F0_MIN, F0_MAX, DTAU_MIN = 26.5e9, 29.5e9, 23e-12
 
 
-def code_block(feed, suffix, code):
+def code_block(feed, suffix, code, noise):
     bits = [(code >> bit) & 1 for bit in range(3)]
     lines = [
         f"alterparam lfeed={feed}",
@@ -34,7 +34,7 @@ def code_block(feed, suffix, code):
         "let t = v(out)/v(in)",
         f"wrdata t{suffix}_{code}.txt t",
     ]
-    if not suffix:
+    if noise:
         lines += [
             "noise v(out) vsrc lin 33 20g 36g",
             "setplot noise1",
@@ -44,12 +44,12 @@ def code_block(feed, suffix, code):
     return lines
 
 
-def deck(env):
+def deck(env, feeds=FEEDS, noise=True):
     control = ["set num_threads=1", "op", "let iref_headroom = v(vdd) - v(iref)",
                "print iref_headroom", "destroy all"]
-    for suffix, feed in FEEDS.items():
+    for suffix, feed in feeds.items():
         for code in CODES:
-            control += code_block(feed, suffix, code)
+            control += code_block(feed, suffix, code, noise and not suffix)
     return (spice.preamble("anotau ac trim search", env)
             + ".param bit0=1 bit1=1 bit2=0\nVsup vsup 0 {vdd}\nVsrc src 0 dc 0 ac 1\n"
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")

@@ -9,11 +9,10 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import numpy as np
 
-from anotau.allpass import MeasurementError, fit_allpass, read_wrdata
-from anotau.trim import best_code
+from anotau.allpass import MeasurementError
 
 import spice
-from ac import CODES
+from ac import CODES, deck, figures
 
 FREQUENCY = 28e9
 POWERS_DBM = np.arange(-24, -5)
@@ -25,17 +24,6 @@ SOURCE_OHMS = 50.0
 def amplitude(power_dbm):
     """Open-circuit peak of a source that makes this power available."""
     return np.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (power_dbm / 10))
-
-
-def search_deck(env):
-    control = ["set num_threads=1"]
-    for code in CODES:
-        control += [f"alterparam bit{bit}={(code >> bit) & 1}" for bit in range(3)]
-        control += ["reset", "ac lin 161 10g 50g", "let t = v(out)/v(in)",
-                    f"wrdata t_{code}.txt t", "destroy all"]
-    return (spice.preamble("anotau p1db trim search", env)
-            + ".param bit0=1 bit1=1 bit2=0\nVsup vsup 0 {vdd}\nVsrc src 0 dc 0 ac 1\n"
-            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
 def tone_deck(env, code):
@@ -82,12 +70,9 @@ def compression_point(powers, gains_db):
 def main():
     env = spice.environment()
     print("p1db: trim search over 8 codes", flush=True)
-    folder, _ = spice.run(search_deck(env), "search", env, [f"t_{code}.txt" for code in CODES])
-    f0s = {}
-    for code in CODES:
-        f, t = read_wrdata(folder / f"t_{code}.txt")
-        f0s[code] = fit_allpass(f, t).f0_hz
-    code = best_code(f0s)
+    search = deck(env, {"": "1n"}, noise=False)
+    folder, _ = spice.run(search, "search", env, [f"t_{code}.txt" for code in CODES])
+    code = figures(folder, "")["best"]
     print(f"p1db: code {code}, stepping the tone over {len(POWERS_DBM)} levels", flush=True)
 
     spice.run(tone_deck(env, code), "tone", env, ["tone.txt"])
