@@ -103,7 +103,6 @@ def main():
         "trim_step_min_ghz": main_feed["steps"][0] / 1e9,
         "trim_step_max_ghz": main_feed["steps"][1] / 1e9,
         "k_gain": fit.k,
-        "fp_ghz": fit.fp_hz / 1e9,
         "tau0_ps": fit.tau0_s * 1e12,
         "iref_headroom_v": spice.measured(log, "iref_headroom"),
         "f0_stiff_ghz": stiff["fit"].f0_hz / 1e9,
