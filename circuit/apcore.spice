@@ -28,8 +28,8 @@ XRtop vdd top vss rppd w=20u l=0.5u
 XCtop top vss cap_cmim w=40.8u l=40.8u
 
 * base bias replica
-* Qrep at 0.2 mA with Rrep repeats Vbe + Ic R1 of Q1, so Q1 runs at 3 mA
-* whatever the supply.
+* Qrep at 0.2 mA with Rrep repeats Vbe + Ic R1 of Q1, so Q1 current does not
+* follow the supply.
 * 20 kohm and 0.2 pF tap, same base-current drop as the reference
 XRtap vt tap vss rppd w=0.5u l=38.2u
 XCtap tap vss cap_cmim w=11.6u l=11.6u
