@@ -1,12 +1,14 @@
 # anotau: the channel, its tests and its benches
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 CONFIG := signoff/anotau.toml
 CORNER ?= typical
 BENCHES := ac p1db power vce stability
+DRAWN := apcore trim outbuf
 
-.PHONY: setup channel test signoff pending plots $(BENCHES)
+.PHONY: setup channel test signoff pending plots layout $(BENCHES)
 
 setup: $(VENV)/.installed
 
@@ -36,3 +38,9 @@ plots: setup
 # one bench at one corner, for example: make stability CORNER=slow
 $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --out build/bench_$@_$(CORNER)
+
+# drawn cells, written to build/gds by their klayout.db scripts
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py circuit/%.spice
+	$(PYTHON_EXE) layout/$*.py

@@ -3,6 +3,7 @@
 .subckt apcore vdd vss in out la lb vt
 
 * coupling from the input follower, 2 pF is 2.8 ohm at 28 GHz
+* bottom plate on la, which the follower drives at low impedance
 XCc1 in la cap_cmim w=36.5u l=36.5u
 
 * all-pass transistor, 2 emitters at about 1.3 mA each
@@ -15,7 +16,8 @@ XC2 emit vss cap_cmim w=1.7u l=1.7u
 * 56 ohm damps the tank and sets K near 0.4
 XR2 top out vss rppd w=8u l=1.45u
 * tank capacitor, with the bank at code 3 it sets f0 to 28 GHz
-XC1 lb out cap_cmim w=4.15u l=4.15u
+* top plate on the collector, bottom plate on lb
+XC1 out lb cap_cmim w=4.15u l=4.15u
 
 * rail decoupling, 8 pF damped by 12 ohm against the 1 nH feed
 XC3 vdd rail cap_cmim w=73u l=73u

@@ -1,0 +1,108 @@
+"""IHP SG13G2 PCells and cell sizes for the layout scripts"""
+
+import os
+import pathlib
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# drawing, pin and text datatypes of the metals used here
+LAYERS = {
+    "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
+    "TopMetal1": 126, "TopMetal2": 134,
+    "Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125, "TopVia2": 133,
+}
+DRAWING, PIN, TEXT = 0, 2, 25
+
+
+def load_library():
+    """Load the kit's PCell library without the KLayout GUI."""
+    # the PCell code imports pya, which klayout.db stands in for
+    sys.modules["pya"] = db
+    python = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    for path in (python, python / "pycell4klayout-api" / "source" / "python"):
+        if str(path) not in sys.path:
+            sys.path.append(str(path))
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    return db.Library.library_by_name("SG13_dev")
+
+
+def read_subckt(cell):
+    """Instance name to (nodes, parameters) from circuit/CELL.spice."""
+    text = (ROOT / "circuit" / f"{cell}.spice").read_text()
+    devices = {}
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            inside = True
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        devices[words[0]] = (nodes, parameters)
+    if not devices:
+        raise ValueError(f"no devices found in subcircuit {cell}")
+    return devices
+
+
+def metres(value):
+    """SPICE length such as '4.15u' in metres."""
+    match = re.fullmatch(r"([0-9.eE+-]+)([munp]?)", value)
+    if not match:
+        raise ValueError(f"cannot read length {value!r}")
+    scale = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+class Cell:
+    """A top cell that places PCells and draws straight metal in um."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.library = load_library()
+        self.top = self.layout.create_cell(name)
+        self.name = name
+
+    def layer(self, name, datatype=DRAWING):
+        return self.layout.layer(LAYERS[name], datatype)
+
+    def place(self, pcell, parameters, x, y, rotation=0, mirror=False):
+        """Place one PCell at (x, y) um and return its instance."""
+        cell = self.layout.create_cell(pcell, "SG13_dev", parameters)
+        if cell is None:
+            raise ValueError(f"the kit has no PCell {pcell}")
+        transform = db.DCplxTrans(1, rotation, mirror, x, y)
+        instance = self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
+        print(f"{self.name}: placed {pcell} {parameters} at ({x:.3f}, {y:.3f})", flush=True)
+        return instance
+
+    def box(self, layer, left, bottom, right, top, datatype=DRAWING):
+        self.top.shapes(self.layer(layer, datatype)).insert(db.DBox(left, bottom, right, top))
+
+    def label(self, layer, name, left, bottom, right, top):
+        """Pin box and port text on a metal, in the top cell."""
+        self.box(layer, left, bottom, right, top, PIN)
+        centre = db.DTrans((left + right) / 2, (bottom + top) / 2)
+        self.top.shapes(self.layer(layer, TEXT)).insert(db.DText(name, centre))
+
+    def write(self):
+        folder = ROOT / "build" / "gds"
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{self.name}.gds"
+        self.layout.write(str(path))
+        box = self.top.dbbox()
+        print(f"{self.name}: wrote {path.relative_to(ROOT)}, {box.width():.2f} by "
+              f"{box.height():.2f} um, {box.width() * box.height():.0f} um2", flush=True)
+        return path
