@@ -8,7 +8,7 @@ CORNER ?= typical
 BENCHES := ac p1db power vce stability
 DRAWN := apcore trim outbuf
 
-.PHONY: setup channel test signoff pending plots layout $(BENCHES)
+.PHONY: setup channel test signoff pending plots layout optimize optimize-schematic crossings $(BENCHES)
 
 setup: $(VENV)/.installed
 
@@ -44,3 +44,15 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/kit.py circuit/%.spice
 	$(PYTHON_EXE) layout/$*.py
+
+# long runs outside CI, recorded in doc/optimization.rst and doc/crossings.rst
+EVALUATIONS ?= 200
+
+optimize: setup layout
+	$(VENV)/bin/python scripts/optimize.py --bank --step 0.1 --evaluations $(EVALUATIONS) --out build/optimize 2>&1 | tee build/optimize.log
+
+optimize-schematic: setup
+	$(VENV)/bin/python scripts/optimize.py --schematic --evaluations $(EVALUATIONS) --out build/optimize_schematic 2>&1 | tee build/optimize_schematic.log
+
+crossings: setup layout
+	$(VENV)/bin/python scripts/crossings.py --out build/crossings 2>&1 | tee build/crossings.log

@@ -8,16 +8,18 @@ XCc1 in la cap_cmim w=36.5u l=36.5u
 
 * all-pass transistor, 2 emitters at about 1.3 mA each
 XQ1 out la emit vss npn13G2 Nx=2
+* R1, C2 and R2 are set by the schematic optimization (optimization record, run 2),
+* and C1 was cut by hand to bring f0 back after the first extraction
 * R1 and R2 share one width, so their ratio holds
-* 100 ohm with re and RE sets gm_eff for the all-pass balance
-XR1 emit vss vss rppd w=8u l=2.8u
-* gain capacitor, 4.6 fF, more tilts abs(T) upward in the band
-XC2 emit vss cap_cmim w=1.7u l=1.7u
-* 56 ohm damps the tank and sets K near 0.4
-XR2 top out vss rppd w=8u l=1.45u
+* 104 ohm with re and RE sets gm_eff for the all-pass balance
+XR1 emit vss vss rppd w=8u l=2.925u
+* gain capacitor, 4.9 fF, more tilts abs(T) upward in the band
+XC2 emit vss cap_cmim w=1.76u l=1.76u
+* 53 ohm damps the tank and sets K near 0.5
+XR2 top out vss rppd w=8u l=1.35u
 * tank capacitor, with the bank at code 3 it sets f0 to 28 GHz
 * top plate on the collector, bottom plate on lb
-XC1 out lb cap_cmim w=4.15u l=4.15u
+XC1 out lb cap_cmim w=3.035u l=3.035u
 
 * rail decoupling, 8 pF damped by 12 ohm against the 1 nH feed
 XC3 vdd rail cap_cmim w=73u l=73u
@@ -43,9 +45,5 @@ XQrep rep rep repe vss npn13G2 Nx=1
 XRrep repe vss vss rppd w=0.5u l=3.38u
 * 1 kohm base feed, negligible beside the follower's drive
 XRbase rep la vss rppd w=0.5u l=1.65u
-
-* wire load, estimated
-* 10 um of Metal2 from Q1's emitter to R1 and C2
-Cw_emit emit vss 2f
 
 .ends

@@ -18,8 +18,4 @@ XCtap tap vss cap_cmim w=25.8u l=25.8u
 XQs1 out tap vss vss npn13G2 Nx=6
 XQs2 out tap vss vss npn13G2 Nx=6
 
-* wire load, estimated
-* 15 um of Metal3 from Cc2 to the follower base
-Cw_base base vss 2f
-
 .ends

@@ -30,3 +30,39 @@ With 3.2 fF units and switches of 1, 2 and 4 um, one LSB moved f0 by only 0.21 t
 Planted fault did not move delay Q far enough
 ---------------------------------------------
 The first planned slips were Q1 drawn with one emitter and R2 at twice its value. They moved Q_D from 1.86 to 1.71 and 1.67, which still passes the 1.0 row, because the pole Q here is set mostly by the tank and the drive. R1 at three times its value gave 1.28. The planted fault is now C1 tied to vss instead of the collector, which loses the bridge, and the fitted Q_D at the best code turns negative.
+
+Wider trim bank pulled f0 down at the untrimmed code
+----------------------------------------------------
+The bank was widened for the passive crossings (unit from 1.8 to 2.15 um, switches from 2, 4 and 8 um to 2.8, 5.6 and 11.2 um). The larger switches' off capacitance and the larger units' edges added to the tank at every code, and f0 at code 3 fell from 27.8 to 27.1 GHz at typical. C1 was cut from 4.15 to 3.55 um to bring code 3 back to 28.0 GHz before the optimizer ran.
+
+Optimizer read a netlist edited under it
+----------------------------------------
+The first schematic optimization read ``circuit/anotau.spice`` and the fixture from the tree at each point. The lead estimates in the channel netlist were edited while it ran, and the later points saw another circuit, so their figures could not be compared with the earlier ones. The optimizer now copies both files once at its start. The run is kept as run 1 of the optimization record.
+
+Extraction moved f0 by 8 %
+--------------------------
+With the three drawn cells extracted, f0 at code 3 fell from 27.9 to 25.7 GHz at typical and the trim steps shrank from 0.44 to 0.73 GHz to 0.32 to 0.52 GHz. About 20 fF of wiring and pad capacitance sits on lb and on the collector net (the coil pads, the collector bar, the bank's switch-node wiring and the bank's code-0 capacitance, which rose from 8.4 to 12.2 fF because the switches' drain and source strips are close). The optimization on the extracted netlist may therefore also size the bank, not only scale it with 1/L, and C1 shrinks to make room for it.
+
+Off-grid shapes in the output follower
+--------------------------------------
+The first DRC run of outbuf failed on Metal1 to Metal5 and Via1 to Via4 shapes off the 5 nm grid. The npn13G2 emitter bar is not centred on its cell origin, so a rail placed from its centre landed on a 2.5 nm coordinate. Every computed position in the layout scripts is now rounded to 5 nm.
+
+Folded pull-downs failed LVS by their summed length
+---------------------------------------------------
+Each segment of a folded rppd PCell is a full resistor with its own heads, so the trim script shortens the segments to keep the extracted resistance at the schematic's value. With five segments the correction came to 1.15 % of the length and LVS, which adds series segment lengths and allows 1 %, failed on the three 96 um pull-downs. Four segments bring the difference to 0.85 %, and the 38.2 um resistors, in two segments, stand at 0.71 %.
+
+Minimum metal area at single via stacks
+---------------------------------------
+A via stack from the kit's via_stack PCell leaves the metals between its bottom and top layers below their minimum area (M2.d, M3.d, M4.d). The trim script adds a 0.4 um pad on each of those metals.
+
+Salicide block spacing between resistors
+----------------------------------------
+R1, R2 and Rrep in apcore were first placed 0.4 um apart. Their salicide block reaches 0.2 um past each body and needs 0.42 um to its neighbour (Sal.b), and the folded stripes of the trim bank need their pSD and salicide block either merged or 0.31 and 0.42 um apart. The core's resistors now stand 1.0 um apart, and the bank's stripes use a 0.86 um pitch, which merges them.
+
+TopMetal1 notches at the MIM plates
+-----------------------------------
+A MIM's TopMetal1 overhangs its plate by 0.02 um, and the inset changes with the MIM's size. The la pad in apcore first broke TM1.b against Cc1, and moving C1 left a TopMetal1 sliver under 1.64 um (TM1.a) where the collector bar met its plate. The pads are now placed from each plate's measured edge, the collector bar overlaps C1's plate by 1.64 um, and the bank's a and b buses are drawn over the union of the units' TopMetal1 shapes.
+
+Trim bank misses its loss and stray budgets
+-------------------------------------------
+The architecture allows the bank 3 ohm of added tank loss at code 7 and 10 fF from lb and from the collector to vss. The drawn bank adds 9.6 ohm and 15.9 fF at typical, and its schematic 9.5 ohm and 11.9 fF, so the budgets were never within reach of this bank. Wider switches cut the loss (4.7 ohm at twice the width) but raise the stray capacitance (16.2 fF) and shrink the tuning range, which the crossings need. Pull-downs in rhigh instead of rppd cut the schematic stray to 9.3 fF, but the specification asks for rppd resistors. The two rows stand in the pending list with these attempts.
