@@ -19,13 +19,13 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 	touch $@
 
 # the main job: the whole channel at the typical corner
-channel: setup
+channel: setup layout
 	signoff sim $(CONFIG) ac --corner typical --samples 0
 
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 pending:
@@ -36,7 +36,7 @@ plots: setup
 	$(VENV)/bin/python doc/plot_response.py build/signoff/anotau/spec/ac/typical doc/response_typical.png
 
 # one bench at one corner, for example: make stability CORNER=slow
-$(BENCHES): setup
+$(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --out build/bench_$@_$(CORNER)
 
 # drawn cells, written to build/gds by their klayout.db scripts
@@ -47,9 +47,10 @@ build/gds/%.gds: layout/%.py layout/kit.py circuit/%.spice
 
 # long runs outside CI, recorded in doc/optimization.rst and doc/crossings.rst
 EVALUATIONS ?= 200
+STEP ?= 0.05
 
 optimize: setup layout
-	$(VENV)/bin/python scripts/optimize.py --bank --step 0.1 --evaluations $(EVALUATIONS) --out build/optimize 2>&1 | tee build/optimize.log
+	$(VENV)/bin/python scripts/optimize.py --bank --stiff --step $(STEP) --evaluations $(EVALUATIONS) --out build/optimize 2>&1 | tee build/optimize.log
 
 optimize-schematic: setup
 	$(VENV)/bin/python scripts/optimize.py --schematic --evaluations $(EVALUATIONS) --out build/optimize_schematic 2>&1 | tee build/optimize_schematic.log

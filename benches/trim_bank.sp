@@ -55,10 +55,10 @@ foreach code 0 1 7
 end
 
 * tank values typed in from the design
-* L is the coil block's 700 pH. C1 is apcore's 3.55 um cap_cmim at the
-* typical corner, 18.9 fF of area at 1.5 fF/um2 and 0.6 fF of edge at 40 aF/um.
-let ltank = 700e-12
-let c1 = 19.5e-15
+* L is the coil block's 640.6 pH. C1 is apcore's 3.285 um cap_cmim at the
+* typical corner, 16.2 fF of area at 1.5 fF/um2 and 0.5 fF of edge at 40 aF/um.
+let ltank = 640.6e-12
+let c1 = 16.7e-15
 
 * added tank loss at code 7, omega L p / Q_bank
 let p = $cbank_7/($cbank_7 + c1*1e15)

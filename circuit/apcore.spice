@@ -6,20 +6,19 @@
 * bottom plate on la, which the follower drives at low impedance
 XCc1 in la cap_cmim w=36.5u l=36.5u
 
-* all-pass transistor, 2 emitters at about 1.3 mA each
+* all-pass transistor, 2 emitters at about 1.2 mA each
 XQ1 out la emit vss npn13G2 Nx=2
-* R1, C2 and R2 are set by the schematic optimization (optimization record, run 2),
-* and C1 was cut by hand to bring f0 back after the first extraction
+* R1, C2, R2 and C1 are set by the optimization on the extracted core (optimization record, run 5)
 * R1 and R2 share one width, so their ratio holds
-* 104 ohm with re and RE sets gm_eff for the all-pass balance
-XR1 emit vss vss rppd w=8u l=2.925u
-* gain capacitor, 4.9 fF, more tilts abs(T) upward in the band
-XC2 emit vss cap_cmim w=1.76u l=1.76u
-* 53 ohm damps the tank and sets K near 0.5
-XR2 top out vss rppd w=8u l=1.35u
+* 117 ohm with re and RE sets gm_eff for the all-pass balance
+XR1 emit vss vss rppd w=8u l=3.315u
+* gain capacitor, 3.8 fF, more tilts abs(T) upward in the band
+XC2 emit vss cap_cmim w=1.54u l=1.54u
+* 47 ohm damps the tank and sets K near 0.5
+XR2 top out vss rppd w=8u l=1.185u
 * tank capacitor, with the bank at code 3 it sets f0 to 28 GHz
 * top plate on the collector, bottom plate on lb
-XC1 out lb cap_cmim w=3.035u l=3.035u
+XC1 out lb cap_cmim w=3.285u l=3.285u
 
 * rail decoupling, 8 pF damped by 12 ohm against the 1 nH feed
 XC3 vdd rail cap_cmim w=73u l=73u
@@ -41,7 +40,7 @@ XQsink pgate tap vss vss npn13G2 Nx=1
 XMp1 pgate pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.0p as=4.0p pd=22u ps=22u
 XMp2 rep pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.0p as=4.0p pd=22u ps=22u
 XQrep rep rep repe vss npn13G2 Nx=1
-* 1.9 kohm puts 2.6 mA in Q1 at typical
+* 1.9 kohm puts 2.3 mA in Q1 at typical
 XRrep repe vss vss rppd w=0.5u l=3.38u
 * 1 kohm base feed, negligible beside the follower's drive
 XRbase rep la vss rppd w=0.5u l=1.65u

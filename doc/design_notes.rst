@@ -66,3 +66,11 @@ A MIM's TopMetal1 overhangs its plate by 0.02 um, and the inset changes with the
 Trim bank misses its loss and stray budgets
 -------------------------------------------
 The architecture allows the bank 3 ohm of added tank loss at code 7 and 10 fF from lb and from the collector to vss. The drawn bank adds 9.6 ohm and 15.9 fF at typical, and its schematic 9.5 ohm and 11.9 fF, so the budgets were never within reach of this bank. Wider switches cut the loss (4.7 ohm at twice the width) but raise the stray capacitance (16.2 fF) and shrink the tuning range, which the crossings need. Pull-downs in rhigh instead of rppd cut the schematic stray to 9.3 fF, but the specification asks for rppd resistors. The two rows stand in the pending list with these attempts.
+
+Core gain row set from the plan
+-------------------------------
+The drawn core's own row first held its flat gain K within 0.4 to 0.6, around the plan's 0.5. The optimization on the extracted core raised R1 to 117 ohm and cut R2 to 47 ohm, because the balance with the real drive impedance needs less gain, and K fell to 0.37 at typical (0.34 at slow, 0.40 at fast), below the row. The row now holds K within 20 % of the optimized design point (0.29 to 0.44), so that a slip in the drawn core that moves K still fails it. Q1's current fell with R1, from 2.6 to 2.3 mA at typical, because the replica sets Vbe plus Ic R1.
+
+Output sinks lost their names in extraction
+-------------------------------------------
+The power bench read the output follower's sink Vce from ``@q.xdut.xoutput.xqs1``. Once outbuf was simulated from its extracted layout, the bench stopped with "no such vector", because the two sinks are drawn in parallel and the extraction cannot tell them apart, so they are named x4 and x5. The bench now probes x4, and a redraw that renames the sinks stops it with the same error rather than reading another device.

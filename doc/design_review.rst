@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading and hand calculation only. A second reading of the plan and the specification added the cases DR12 to DR14. The table gives each failing case, its severity, the fix as built and the run or test that now covers it. "Sign-off run" means ``signoff run signoff/anotau.toml``, which CI runs on every landing. Every circuit figure it prints is from the schematic.
+The architecture was reviewed before any design work, by reading and hand calculation only. A second reading of the plan and the specification added the cases DR12 to DR14, a review of the first landing DR15 to DR18, and a review of the revised plan DR19 to DR23. DR16 and DR19 belong to the Verilog-A model, which is not built yet, and are not in the table. The table gives each failing case, its severity, the fix as built and the run or test that now covers it. "Sign-off run" means ``signoff run signoff/anotau.toml``, which CI runs on every landing. From this revision on, it simulates apcore, trim and outbuf from their extracted layouts and bias, infol and coil from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ The architecture was reviewed before any design work, by reading and hand calcul
    * - DR9
      - minor
      - A trim gate on the wrong pin still reaches within 2 LSB of 28 GHz, so it could not fail the f0 row.
-     - The trim-step rows are in place. The planted trim fault is not built yet.
-     - Listed in signoff/pending (fault-trim-gate).
+     - The trim-step rows are in place. The planted trim fault swaps trim0 and trim1 at the channel level, which stays schematic, so one code step raises f0.
+     - faults check of the sign-off run, trim_pins_swapped.patch against row trim_step_min.
    * - DR10
      - minor
      - The followers and sinks were given too little of the noise budget.
@@ -82,3 +82,39 @@ The architecture was reviewed before any design work, by reading and hand calcul
      - With an NMOS helper the iref pin sits at Vbe + Vgs. A simulation at slow_cold (sg13_lv_nmos, 100 uA, source 0.6 V above the substrate) gave Vgs of 0.60 V, so iref would be near 1.5 V, above vdd less 0.15 V. An ideal bench source hid it.
      - The case held. The helper is a PMOS source follower in its own n-well, so iref is vt less Vsg, 0.37 to 0.42 V. The bench feeds iref through a PMOS mirror from vdd, as a host would.
      - ac bench, row iref_headroom (at least 0.15 V) at every corner. Worst is 0.95 V at slow_cold.
+   * - DR15
+     - minor
+     - The p1db bench stopped at -6 dBm with 0.67 dB of compression at slow and printed -6 dBm, a bound and not a compression point.
+     - The tone is stepped from -24 dBm and then from -12 to +4 dBm in 1 dB steps. The bench fails with a message if the gain has not dropped by 1 dB at the top level. In the sign-off run at slow on the extracted core the gain had dropped 7.5 dB at +4 dBm and the measured point is -6.1 dBm.
+     - p1db bench at slow (row p1db), which prints gain_compression_db beside ip1db_dbm. tests/test_compression.py checks the compression point on a limiter of known P1dB and a sweep that stops short.
+   * - DR17
+     - minor
+     - Once apcore is drawn, a slip planted in circuit/apcore.spice only changes the LVS reference, not the netlist that is simulated.
+     - Slips in drawn cells are planted in their layout scripts. The C1 slip draws C1's bottom plate onto vss instead of lb in layout/apcore.py, and the trim-pin slip swaps trim0 and trim1 in circuit/anotau.spice, which stays schematic. The old patch of apcore's schematic is gone.
+     - faults check of ``signoff run signoff/apcore.toml`` (apcore_c1_plate.patch fails LVS) and of the sign-off run (trim_pins_swapped.patch fails trim_step_min at all six corners, -0.65 to -0.74 GHz).
+   * - DR18
+     - serious
+     - At the passive crossings the landed bank needed its end codes for 28 GHz, with no step to spare before any layout capacitance, and the fit error at the fast-transistor crossing was 0.21 dB.
+     - The bank was widened (unit 1.8 to 2.37 um, switches 2, 4 and 8 um to 3.4, 6.8 and 13.61 um), sized by the optimization with the extracted core, which also keeps 28 GHz between codes 1 and 6 at both crossings. The best codes are now 6 and 1 there, and the fit error is at most 0.16 dB on the 1 nH feed and 0.18 dB on the stiff rail. The wider bank misses its own loss and stray budgets, which stand in the pending list.
+     - The two crossings are corners of signoff/anotau.toml (slow_fast_passives and fast_slow_passives), so every row of the sign-off run holds them. make crossings ran the others once (doc/crossings.rst).
+   * - DR20
+     - serious
+     - An optimizer that maximises the worst dtau raises L without end, grows the trim steps and spends the ripple allowance on imbalance.
+     - scripts/optimize.py aims at a 35 ps target, with ripple, fit error, trim steps, peak emitter current and centring as constraints, L bounded to 500 to 900 pH and the trim unit scaled with 1/L. No point reached 35 ps with 1.5 dB of ripple. The end point of run 5 gives 34.3 ps at slow in the sign-off run.
+     - doc/optimization.rst, runs 1 to 5, then the ac bench rows in the sign-off run.
+   * - DR21
+     - minor
+     - The p1db bench held each level for 0.86 ns, while the bias nodes settle in 2 to 4 ns.
+     - Each level is its own transient of 392 cycles (14 ns), eight at a time with one ngspice thread each. The gain over the last 28 cycles must lie within 0.05 dB of the 28 before, or the bench fails. At slow the largest change was 0.004 dB, at +4 dBm.
+     - p1db bench at slow.
+   * - DR22
+     - minor
+     - The trim units and C1 had their bottom plates on the collector, and one schematic MIM per bit would not match 2 or 4 drawn units in LVS.
+     - Every unit has its top plate on a or b and its bottom plate on the switch node, C1 has its top plate on the collector and its bottom plate on lb, and each unit is its own instance in circuit/trim.spice.
+     - LVS of ``signoff run signoff/trim.toml`` and ``signoff run signoff/apcore.toml``, both matched.
+   * - DR23
+     - minor
+     - The lead and pad estimates on la and lb (8 fF) stayed on the nets between cells while the pads were drawn inside apcore, and the area budgets were too small for the MIMs and the pull-downs.
+     - Cw_la and Cw_lb are 3 fF each, for the coil leads alone. The drawn cells lost their own estimates. The area rows are 12500, 1500 and 2500 um2.
+     - Area rows of the three cells: 11419, 1312 and 2041 um2.
+

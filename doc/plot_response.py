@@ -29,7 +29,7 @@ def main(run_folder, output):
     magnitude.legend()
     delay.set_ylabel("group delay (ps)")
     delay.set_xlabel("frequency (GHz)")
-    magnitude.set_title("Schematic, typical corner, 1 nH feed")
+    magnitude.set_title("Extracted core, typical corner, 1 nH feed")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     print(f"plot: wrote {output}")

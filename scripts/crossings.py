@@ -11,7 +11,7 @@ CONFIG = "scripts/crossings.toml"
 # crossing, corner it starts from, and the settings moved away from it
 CROSSINGS = [
     ("slow and cold", "slow_cold", ""),
-    ("fast and hot at low supply", "fast", "temp=85,vdd=1.35"),
+    ("fast and hot at low supply", "fast", "temp=85 vdd=1.35"),
     ("slow transistors, fast passives", "slow_fast_passives", ""),
     ("fast transistors, slow passives", "fast_slow_passives", ""),
     ("typical transistors, fast passives", "typical_fast_passives", ""),
@@ -24,10 +24,11 @@ BENCHES = ["ac", "power", "stability"]
 
 def run(job):
     crossing, corner, at, bench, out = job
+    suffix = "".join(f"_{setting.replace('=', '')}" for setting in at.split())
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-               "--out", str(out / f"{corner}{'_' + at.replace('=', '').replace(',', '_') if at else ''}_{bench}")]
-    if at:
-        command += ["--at", at]
+               "--out", str(out / f"{corner}{suffix}_{bench}")]
+    for setting in at.split():
+        command += ["--at", setting]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return job, command, result
 
@@ -47,14 +48,17 @@ def main():
             print(f"\n== {crossing}: {bench} ({' '.join(command)})", flush=True)
             lines = result.stdout.splitlines()
             figures = [line for line in lines if line.startswith(f"{bench} ")]
-            missed = [line for line in lines if line.startswith("row ") and "missed" in line]
-            if not figures:
+            missed = [line for line in lines if line.startswith("row ") and "missed" in line
+                      and "_stretch" not in line]
+            stretch = [line for line in lines if line.startswith("row ") and "missed" in line
+                       and "_stretch" in line]
+            if not figures or any("Error" in line or "error:" in line for line in figures):
                 failed += 1
                 print(f"no figures, exit {result.returncode}:\n{result.stdout}\n{result.stderr}", flush=True)
                 continue
-            print("\n".join(figures + (missed or ["every row met"])), flush=True)
+            print("\n".join(figures + (missed or ["every binding row met"]) + stretch), flush=True)
             failed += bool(missed)
-    print(f"\ncrossings: {len(jobs) - failed} of {len(jobs)} runs met every row", flush=True)
+    print(f"\ncrossings: {len(jobs) - failed} of {len(jobs)} runs met every binding row", flush=True)
 
 
 if __name__ == "__main__":

@@ -29,7 +29,8 @@ CORNERS = ["typical", "slow", "slow_cold", "fast", "slow_fast_passives", "fast_s
 # targets and constraints
 DTAU_TARGET_PS = 35.0
 RIPPLE_MAX_DB = 1.5
-FIT_ERROR_MAX_DB = 0.2
+# the search holds the fit error 0.02 dB under its row, for the shift of a redraw
+FIT_ERROR_MAX_DB = 0.18
 STEP_MIN_GHZ, STEP_MAX_GHZ = 0.2, 1.0
 CENTRE_GHZ, CENTRE_TOLERANCE_GHZ = 28.0, 0.3
 ICMAX_MA = 3.5
@@ -178,7 +179,7 @@ class Design:
         return net.text()
 
 
-def light_deck(env):
+def light_deck(env, stiff):
     """Eight codes on the 1 nH feed, no noise, and the bridge current at each code."""
     # the channel and fixture are the copies taken at the start, so an edit of the tree
     # during a run cannot reach it
@@ -191,6 +192,11 @@ def light_deck(env):
         block.insert(-1, "let drive = v(xdut.drive) - v(xdut.la)")
         block.insert(-1, f"wrdata i_{code}.txt drive")
         control += block
+
+    # the same codes on a stiff rail, for the rows that hold it
+    if stiff:
+        for code in ac.CODES:
+            control += ac.code_block("1p", "_stiff", code, False)
     preamble = "\n".join([
         "anotau optimizer trim search",
         f".include {env['SIGNOFF_HEADER']}",
@@ -205,13 +211,15 @@ def light_deck(env):
 
 def evaluate_corner(job):
     """Run one corner of one point and return its figures, or the error."""
-    corner, folder, header, netlist, cc1_farad, snapshot = job
+    corner, folder, header, netlist, cc1_farad, snapshot, stiff = job
     env = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": folder,
            "PDK_ROOT": os.environ["PDK_ROOT"], "SNAPSHOT": snapshot}
     try:
         expect = [f"t_{code}.txt" for code in ac.CODES] + [f"i_{code}.txt" for code in ac.CODES]
-        path, log = spice.run(light_deck(env), "search", env, expect)
+        expect += [f"t_stiff_{code}.txt" for code in ac.CODES] if stiff else []
+        path, log = spice.run(light_deck(env, stiff), "search", env, expect)
         result = ac.figures(path, "")
+        feeds = [result, ac.figures(path, "_stiff")] if stiff else [result]
         fit = result["fit"]
         f, drive = read_wrdata(path / f"i_{result['best']}.txt")
         swing = abs(np.interp(28e9, f, drive.real) + 1j * np.interp(28e9, f, drive.imag))
@@ -222,8 +230,8 @@ def evaluate_corner(job):
             "code": result["best"],
             "dtau_ps": fit.dtau_s * 1e12,
             "qd": fit.qd,
-            "ripple_db": result["ripple"],
-            "fit_error_db": result["error_db"],
+            "ripple_db": max(feed["ripple"] for feed in feeds),
+            "fit_error_db": max(feed["error_db"] for feed in feeds),
             "step_min_ghz": result["steps"][0] / 1e9,
             "step_max_ghz": result["steps"][1] / 1e9,
             "f0_codes_ghz": [result["f0s"][code] / 1e9 for code in ac.CODES],
@@ -291,6 +299,7 @@ def main():
     parser.add_argument("--workers", type=int, default=6, help="ngspice processes at once, at most 8")
     parser.add_argument("--bank", action="store_true", help="search the bank's size too, beside the tank")
     parser.add_argument("--step", type=float, default=0.08, help="first simplex step, as a ratio")
+    parser.add_argument("--stiff", action="store_true", help="hold ripple and fit error on a stiff rail too")
     arguments = parser.parse_args()
     out = (ROOT / arguments.out).resolve()
     workers = min(arguments.workers, 8)
@@ -325,7 +334,7 @@ def main():
             netlist = corner_folder / "cells.spice"
             netlist.write_text(design.netlist_text(values))
             jobs.append((corner, str(corner_folder), str(folders[corner] / "header.spice"), str(netlist),
-                         cc1_farad, str(snapshot)))
+                         cc1_farad, str(snapshot), arguments.stiff))
         with concurrent.futures.ProcessPoolExecutor(workers) as pool:
             figures = dict(pool.map(evaluate_corner, jobs))
         return values, figures

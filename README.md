@@ -9,7 +9,7 @@ anotau is a 28 GHz second-order all-pass delay section in IHP SG13G2, built as a
   50   | infol  |-Cc1->  apcore  Q1       |-core->| outbuf |--> out
   ohm  | follow |   la  R1||C2  R2  C3   |       | follow |    (next section)
        +--------+   |               |    +--------+
-          |        coil (700 pH)   C1       |
+          |        coil (641 pH)   C1       |
           |         |               |       |
           |         lb --- trim bank --- core
           |              trim0..2 (static, 1.2 V logic)
@@ -26,45 +26,65 @@ anotau is a 28 GHz second-order all-pass delay section in IHP SG13G2, built as a
 
 ## Results
 
-Every figure below comes from the transistor-level schematic (no layout is extracted yet) in the sign-off run `signoff run signoff/anotau.toml` of 2026-12-20 on this tree. Each figure is taken after the best trim code, the code whose f0 lies nearest 28 GHz.
+Every figure below is from the sign-off run `signoff run signoff/anotau.toml` of 2026-12-20 on this tree. apcore, trim and outbuf are simulated from their extracted layouts (C only, Magic), and bias, infol and the lumped coil from their schematics, with the estimated wire loads of `circuit/anotau.spice` between the cells. The sign-off's own table labels such mixed runs "schematic", because three blocks are not drawn. Each figure is taken after the best trim code, the code whose f0 lies nearest 28 GHz. The corners are the four locked ones and the two passive crossings (slow transistors with fast passives, fast transistors with slow passives), which are corners of the configuration too.
 
-| Row | Limit | Typical | Slow | Worst corner |
+| Row | Limit | Typical | Worst corner | Netlist |
 |---|---|---|---|---|
-| Delay Q, Q_D | at least 1.0 | 1.78 | 1.44 | 1.44 (slow) |
-| f0 | 26.5 to 29.5 GHz | 27.82 GHz | 27.89 GHz | 27.80 GHz (slow_cold) |
-| Trim code chosen | | 3 | 3 | 2 (slow_cold), 4 (fast) |
-| f0 untrimmed (code 3) | reported | 27.82 GHz | 27.89 GHz | 27.44 to 28.56 GHz |
-| Delay dtau | at least 23 ps | 40.7 ps | 33.0 ps | 33.0 ps (slow) |
-| Ripple 20 to 36 GHz | at most 2.5 dB | 0.50 dB | 1.37 dB | 1.37 dB (slow) |
-| Yield at 1.35 V, 85 C | at least 45 of 50 | 50 of 50 | 50 of 50 | 50 of 50 (fast too) |
-| Output noise | at most 3 nV/rtHz | 1.80 nV/rtHz | | typical only |
-| Input P1dB at 28 GHz | at least -14 dBm | | above -6 dBm | slow only |
-| Supply power | at most 22 mW | 15.1 mW | | typical only |
-| Largest HBT Vce at 1.65 V | at most 1.5 V | 1.23 V | 1.23 V | 1.24 V (fast, 85 C) |
-| Output ringing after ramp and spike | at most 1 mV | 0.051 mV | 0.072 mV | 0.072 mV (slow) |
-| Bias line ringing | at most 1 mV | 0.0003 mV | 0.0003 mV | 0.0003 mV |
-| Verilog-A model group-delay peak | within 10 % | | | not built yet |
+| Delay Q, Q_D | at least 1.0 | 1.84 | 1.51 (slow) | extracted core |
+| f0 | 26.5 to 29.5 GHz | 27.91 GHz | 28.27 GHz (fast transistors, slow passives) | extracted core |
+| Trim code chosen | | 3 | 1 (fast transistors, slow passives) to 6 (slow transistors, fast passives) | extracted core |
+| Delay dtau | at least 23 ps | 42.1 ps | 34.3 ps (slow) | extracted core |
+| Ripple 20 to 36 GHz | at most 2.5 dB | 0.69 dB | 1.75 dB (slow) | extracted core |
+| Yield at 1.35 V, 85 C | at least 45 of 50 | 50 of 50 | 50 of 50 (slow and fast too) | extracted core, 50 fixed-seed mismatch samples |
+| Output noise | at most 3 nV/rtHz | 1.67 nV/rtHz | typical only | extracted core |
+| Input P1dB at 28 GHz | at least -14 dBm | | -6.1 dBm (slow, measured, gain down 7.5 dB at +4 dBm) | extracted core |
+| Supply power | at most 22 mW | 14.6 mW | typical only | extracted core |
+| Largest HBT Vce at 1.65 V | at most 1.5 V | 1.26 V (85 C) | 1.32 V (slow transistors, fast passives, 85 C) | extracted core |
+| Output ringing after ramp and spike | at most 1 mV | 0.039 mV | 0.064 mV (fast transistors, slow passives) | extracted core |
+| Bias line ringing | at most 1 mV | 0.0003 mV | 0.0003 mV | extracted core |
+| Verilog-A model group-delay peak | within 10 % | | not built yet | |
 
-The stretch rows are dtau of at least 35 ps, missed at the slow corner (33.0 ps), and ripple of at most 1.5 dB, met at every corner. The p1db bench steps the tone up to -6 dBm, and at the slow corner the gain had dropped by only 0.67 dB there, so the figure is printed as -6 dBm, a lower bound.
+The untrimmed f0 (code 3) is 27.91 GHz at typical, 28.12 GHz at slow, 27.63 GHz at slow_cold, 28.54 GHz at fast, 29.45 GHz with slow transistors and fast passives, and 26.97 GHz with fast transistors and slow passives. At every corner the best code lies between 1 and 6, so each end of the bank keeps a code to spare.
 
-The plot shows abs(T) and the group delay at the typical corner for trim codes 0, 3 and 7, from the same run. `make plots` draws it again from the last sign-off run with `doc/plot_response.py`.
+The stretch rows are both missed. dtau reaches 35 ps everywhere but at the slow corner (34.3 ps). The ripple is above 1.5 dB at slow (1.75 dB) and at the two passive crossings (1.69 and 1.71 dB). The optimization record (doc/optimization.rst) says why no point of the search met both.
+
+The plot shows abs(T) and the group delay at the typical corner for trim codes 0, 3 and 7, from the same run, on the extracted core. `make plots` draws it again from the last sign-off run with `doc/plot_response.py`.
 
 ![Response at the typical corner](doc/response_typical.png)
 
-The configuration also holds the project's own rows at every corner: the fit's rms error (at most 0.2 dB and 2 degrees), the trim steps (0.2 to 1.0 GHz, monotonic), the iref pin's headroom (at least 0.15 V below vdd), the intrinsic Vce of both follower sinks (at least 0.2 V) and f0, dtau, Q_D and ripple again on a stiff host rail. What is not built yet is listed in `signoff/pending`, which CI prints.
+The configuration also holds the project's own rows at every corner: the fit's rms error on the 1 nH feed and on a stiff rail (at most 0.2 dB and 2 degrees, worst 0.18 dB at fast on the stiff rail), the trim steps (0.2 to 1.0 GHz, monotonic, 0.40 to 0.75 GHz here), the iref pin's headroom (at least 0.15 V, worst 0.95 V), the intrinsic Vce of both follower sinks (at least 0.2 V, worst 0.32 V) and f0, dtau, Q_D and ripple again on the stiff rail. What is not built yet, and the trim bank's two unmet budget rows, are listed in `signoff/pending`, which CI prints.
+
+## Drawn cells
+
+apcore, trim and outbuf are drawn by one short klayout.db script each (`layout/`), from the kit's PCells with the sizes read from the cell's SPICE file, so new values need no edit of a script. `make layout` writes them to `build/gds/`. Each has its own configuration of kind analog at the typical, slow and fast corners, with zero DRC errors and an LVS match required, and one electrical row on the block alone. Figures are from `signoff run signoff/CELL.toml` on this tree, on the extracted cell.
+
+| Cell | Area (limit) | Row on the block alone | Typical | Worst corner |
+|---|---|---|---|---|
+| apcore | 11419 um2 (12500 um2) | flat gain K at 5 GHz, 0.29 to 0.44 | 0.367 | 0.341 (slow) |
+| trim | 1312 um2 (1500 um2) | added tank loss at code 7, at most 3 ohm | 9.88 ohm, unmet | 14.7 ohm (slow) |
+| trim | | stray capacitance to vss at code 0, at most 10 fF | 18.5 fF, unmet | 19.5 fF (slow) |
+| outbuf | 2041 um2 (2500 um2) | gain at 28 GHz into the load copy, at least -2 dB | -0.82 dB | -1.15 dB (slow) |
+
+The trim bank's rows hold the plan's budgets, which the bank widened for the passive crossings cannot meet with the sg13_lv_nmos switch. They stand in `signoff/pending` with three attempts each, so `signoff run signoff/trim.toml` ends SIGNOFF OPEN.
+
+| apcore | trim | outbuf |
+|---|---|---|
+| ![apcore](doc/layout_apcore.png) | ![trim](doc/layout_trim.png) | ![outbuf](doc/layout_outbuf.png) |
+
+`doc/plot_layout.py` draws the three pictures from the GDS of `make layout`.
 
 ## Getting started
 
-You need the machine's `signoff` command, ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
+You need the machine's `signoff` command, ngspice, KLayout with its Python module in `$PYTHON_EXE`, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
 
-On a fresh machine these two commands do all the set-up. The first simulates the whole channel at the typical corner (trim search, fit and noise), and the second runs the tests of the measurement code:
+On a fresh machine these two commands do all the set-up. The first draws the three cells and simulates the whole channel at the typical corner on their extracted layouts (trim search, fit and noise), and the second runs the tests of the measurement code:
 
 ```
 make channel
 make test
 ```
 
-`bash .ci/run` is what CI runs: the tests, then `signoff run` on every configuration in `signoff/`, then the pending list. It takes about 5 minutes on 8 cores.
+`bash .ci/run` is what CI runs: the tests, the layouts, then `signoff run` on every configuration in `signoff/`, then the pending list. It takes about 20 minutes on 8 cores.
 
 To run one bench at one corner while you work, give the bench and the corner:
 
@@ -72,17 +92,29 @@ To run one bench at one corner while you work, give the bench and the corner:
 make stability CORNER=slow
 ```
 
-The benches are `ac`, `p1db`, `power`, `vce` and `stability`, and the corners are `typical`, `slow`, `slow_cold` and `fast`.
+The benches are `ac`, `p1db`, `power`, `vce` and `stability`, and the corners are `typical`, `slow`, `slow_cold`, `fast`, `slow_fast_passives` and `fast_slow_passives`.
+
+Three long runs stay outside CI, and their results are recorded in `doc/`:
+
+| Command | What it does | Record |
+|---|---|---|
+| `make optimize` | Nelder-Mead search of C1, C2, L, R1, R2 and the bank's size on the extracted core, both feeds, six corners | doc/optimization.rst |
+| `make optimize-schematic` | the same search on the schematic of every block | doc/optimization.rst |
+| `make crossings` | the ac, power and stability benches at the six crossings | doc/crossings.rst |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuit/ | one block a file: bias, infol, apcore, coil, trim, outbuf, and the channel anotau |
-| benches/ | ngspice decks, the fixture they share, and the ac and p1db commands |
-| anotau/ | the all-pass fit, ripple, group delay, noise average and trim-code selection |
-| tests/ | pytest tests of that code, with their inputs in tests/cases/ and the planted fault in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| layout/ | the klayout.db scripts of apcore, trim and outbuf, and the PCell loader they share |
+| benches/ | ngspice decks, the fixture they share, the ac and p1db commands and each drawn cell's own bench |
+| anotau/ | the all-pass fit, ripple, group delay, noise average, trim-code selection, tone amplitude and compression point |
+| scripts/ | the optimizer and the crossing runs, with the crossings' configuration |
+| tests/ | pytest tests of that code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | the design review table, the design notes, the optimization and crossing records and the plot scripts |
+
+The planted faults are a swap of trim0 and trim1 at the channel level, which fails the trim-step row, and C1's bottom plate drawn onto vss in apcore's layout script, which fails apcore's LVS.
 
 The measurement code uses numpy, scipy and scikit-rf, pinned in `requirements.txt`.
