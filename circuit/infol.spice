@@ -3,6 +3,7 @@
 .subckt infol vdd vss in out vt
 
 * input coupling, 1 pF is 5.7 ohm at 28 GHz
+* top plate on the input pin, bottom plate on the follower base
 XCin in base cap_cmim w=25.8u l=25.8u
 * base bias, about 50 mV below vdd at 6 uA base current
 XRbias vdd base vss rppd w=0.5u l=15.1u

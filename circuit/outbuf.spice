@@ -3,6 +3,7 @@
 .subckt outbuf vdd vss in out vt
 
 * coupling from the core collector, 0.5 pF
+* top plate on the collector, bottom plate on the follower base
 XCc2 in base cap_cmim w=18.3u l=18.3u
 * base bias, 10 kohm, about 40 mV below vdd
 XRbias vdd base vss rppd w=0.5u l=19.0u

@@ -107,14 +107,14 @@ None of the 138 points had 1.5 dB of ripple or less at every corner, so the poin
 Run 3, extracted core, stopped
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make optimize EVALUATIONS=200 STEP=0.1``, without ``--stiff`` (the target then had neither), on the extracted apcore, trim and outbuf as drawn with the run 2 values, and with the bank's size as a sixth value (its unit area a ratio of the 1/L scaling, the switches with it). The first extraction had moved f0 at code 3 from 27.9 to 25.7 GHz at typical and shrunk the trim steps to 0.32 to 0.52 GHz, so the first points missed the centring constraint by 2 GHz.
+``scripts/optimize.py --bank --step 0.1 --evaluations 200`` (what ``make optimize`` ran then), on the extracted apcore, trim and outbuf as drawn with the run 2 values, and with the bank's size as a sixth value (its unit area a ratio of the 1/L scaling, the switches with it). The first extraction had moved f0 at code 3 from 27.9 to 25.7 GHz at typical and shrunk the trim steps to 0.32 to 0.52 GHz, so the first points missed the centring constraint by 2 GHz.
 
 The run was stopped by hand after 45 points. The search had raised f0 by cutting L to about 600 pH rather than C1, and its best point (601 pH, C1 3.99 um) had a worst dtau of 26.5 ps with 1.94 dB of ripple and a fit error of 0.26 dB. A scan of four points by hand showed that C1 cut to 3.035 um alone brings code 3 back to 28.2 GHz at typical with 52 ps of dtau, so C1 was set to 3.035 um, the core was drawn again, and the search was started afresh from there.
 
 Run 4, extracted core
 ~~~~~~~~~~~~~~~~~~~~~
 
-``make optimize EVALUATIONS=250 STEP=0.1``, without ``--stiff``, on the extracted core redrawn with C1 of 3.035 um and the bank's size as a sixth value. Nelder-Mead stopped on its own tolerance after 180 points.
+``scripts/optimize.py --bank --step 0.1 --evaluations 250``, on the extracted core redrawn with C1 of 3.035 um and the bank's size as a sixth value. Nelder-Mead stopped on its own tolerance after 180 points.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +199,7 @@ Every corner now reaches 35 ps, but no point had 1.5 dB of ripple or less at eve
 Run 5, extracted core, both feeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make optimize`` (200 points, first simplex step 0.05), with ``--stiff``, on the extracted core redrawn with the run 4 values. The run used its whole count of 200 points. These are the values now in ``circuit/``.
+``make optimize``, which runs ``scripts/optimize.py --bank --stiff --step 0.05 --evaluations 200``, on the extracted core redrawn with the run 4 values. The run used its whole count of 200 points. These are the values now in ``circuit/``.
 
 .. list-table::
    :header-rows: 1

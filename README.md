@@ -84,7 +84,7 @@ make channel
 make test
 ```
 
-`bash .ci/run` is what CI runs: the tests, the layouts, then `signoff run` on every configuration in `signoff/`, then the pending list. It takes about 20 minutes on 8 cores.
+`bash .ci/run` is what CI runs: the tests, the layouts, then `signoff run` on every configuration in `signoff/`, then the pending list. It takes about 15 minutes on 8 cores.
 
 To run one bench at one corner while you work, give the bench and the corner:
 
