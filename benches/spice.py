@@ -20,14 +20,11 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def preamble(title, env):
-    lines = [
-        title,
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'circuit' / 'anotau.spice'}",
-        f".include {ROOT / 'benches' / 'fixture.spice'}",
-    ]
+def preamble(title, env, sources=None):
+    """Title and includes of a deck, the channel and fixture from the tree unless given."""
+    sources = sources or [ROOT / "circuit" / "anotau.spice", ROOT / "benches" / "fixture.spice"]
+    lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    lines += [f".include {path}" for path in sources]
     return "\n".join(lines) + "\n"
 
 

@@ -69,7 +69,7 @@ The architecture allows the bank 3 ohm of added tank loss at code 7 and 10 fF fr
 
 Core gain row set from the plan
 -------------------------------
-The drawn core's own row first held its flat gain K within 0.4 to 0.6, around the plan's 0.5. The optimization on the extracted core raised R1 to 117 ohm and cut R2 to 47 ohm, because the balance with the real drive impedance needs less gain, and K fell to 0.37 at typical (0.34 at slow, 0.40 at fast), below the row. The row now holds K within 20 % of the optimized design point (0.29 to 0.44), so that a slip in the drawn core that moves K still fails it. Q1's current fell with R1, from 2.6 to 2.3 mA at typical, because the replica sets Vbe plus Ic R1.
+The drawn core's own row first held its flat gain K within 0.4 to 0.6, around the plan's 0.5. The optimization on the extracted core raised R1 to 117 ohm and cut R2 to 47 ohm at its balance point, and K fell to 0.37 at typical (0.34 at slow, 0.40 at fast, from the extracted core in ``signoff run signoff/apcore.toml``), below the row. The row now holds K within 20 % of the optimized design point (0.29 to 0.44), so that a slip in the drawn core that moves K still fails it. Q1's current fell with R1, from 2.6 to 2.3 mA at typical, because the replica sets Vbe plus Ic R1.
 
 Output sinks lost their names in extraction
 -------------------------------------------

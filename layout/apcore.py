@@ -3,6 +3,7 @@
 import klayout.db as db
 
 import kit
+from kit import snap
 
 # Metal5 beyond a MIM (MIM.c), gaps between MIM footprints and the channel beside C3
 MARGIN = 0.6
@@ -23,11 +24,6 @@ def size(name, key):
     return kit.metres(devices[name][1][key]) * 1e6
 
 
-def snap(value):
-    """Round to the 5 nm drawing grid."""
-    return round(value / 0.005) * 0.005
-
-
 def metal(layer, left, bottom, right, top):
     left, bottom, right, top = map(snap, (left, bottom, right, top))
     core.box(layer, min(left, right), min(bottom, top), max(left, right), max(bottom, top))
@@ -37,15 +33,6 @@ def shape(layer, datatype, left, bottom, right, top):
     """A box on a layer that kit.LAYERS does not name."""
     box = db.DBox(*map(snap, (left, bottom, right, top)))
     core.top.shapes(core.layout.layer(layer, datatype)).insert(box)
-
-
-def boxes(instance, layer, datatype):
-    """Merged shapes of one layer of a placed PCell, in um, bottom to top."""
-    index = core.layout.layer(layer, datatype)
-    region = db.Region(instance.cell.begin_shapes_rec(index)).merged()
-    region.transform(instance.cplx_trans)
-    found = [polygon.bbox().to_dtype(core.layout.dbu) for polygon in region.each()]
-    return sorted(found, key=lambda box: (box.center().y, box.center().x))
 
 
 def via(bottom, top, x, y, **counts):
@@ -60,14 +47,14 @@ def mim(name, left, bottom):
                           snap(left + MARGIN), snap(bottom + MARGIN))
     footprint = db.DBox(snap(left), snap(bottom), snap(left) + width + 2 * MARGIN,
                         snap(bottom) + length + 2 * MARGIN)
-    return footprint, boxes(instance, 126, 0)[0]
+    return footprint, core.shapes(instance, "TopMetal1")[0]
 
 
 def resistor(name, x, y, rotation=0):
     """Place an rppd; return its two Metal1 heads, bottom or left first."""
     parameters = {"w": size(name, "w") * 1e-6, "l": size(name, "l") * 1e-6}
     instance = core.place("rppd", parameters, snap(x), snap(y), rotation)
-    heads = boxes(instance, 8, 2)
+    heads = core.shapes(instance, "Metal1", kit.PIN)
     if rotation:
         heads.sort(key=lambda box: box.center().x)
     return heads
@@ -76,8 +63,8 @@ def resistor(name, x, y, rotation=0):
 def npn(name, x, y):
     """Place an npn13G2; return its collector, base and emitter pins and its outline."""
     instance = core.place("npn13G2", {"Nx": int(devices[name][1]["Nx"])}, snap(x), snap(y))
-    base, collector = boxes(instance, 8, 2)
-    emitter = boxes(instance, 10, 2)[0]
+    base, collector = core.shapes(instance, "Metal1", kit.PIN)
+    emitter = core.shapes(instance, "Metal2", kit.PIN)[0]
     return collector, base, emitter, instance.dbbox()
 
 

@@ -16,6 +16,7 @@ LAYERS = {
     "Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125, "TopVia2": 133,
 }
 DRAWING, PIN, TEXT = 0, 2, 25
+GRID = 0.005
 
 
 def load_library():
@@ -64,6 +65,11 @@ def metres(value):
     return float(match.group(1)) * scale
 
 
+def snap(value):
+    """Nearest point of the 5 nm drawing grid, in um."""
+    return round(value / GRID) * GRID
+
+
 class Cell:
     """A top cell that places PCells and draws straight metal in um."""
 
@@ -87,6 +93,16 @@ class Cell:
         instance = self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
         print(f"{self.name}: placed {pcell} {parameters} at ({x:.3f}, {y:.3f})", flush=True)
         return instance
+
+    def shapes(self, placed, layer, datatype=DRAWING):
+        """Merged shapes of one layer of a PCell, bottom to top, where it is placed."""
+        if isinstance(placed, db.Cell):
+            pcell, transform = placed, db.DCplxTrans()
+        else:
+            pcell, transform = placed.cell, placed.dcplx_trans
+        region = db.Region(pcell.begin_shapes_rec(self.layer(layer, datatype))).merged()
+        found = [polygon.bbox().to_dtype(self.layout.dbu).transformed(transform) for polygon in region.each()]
+        return sorted(found, key=lambda box: (box.center().y, box.center().x))
 
     def box(self, layer, left, bottom, right, top, datatype=DRAWING):
         self.top.shapes(self.layer(layer, datatype)).insert(db.DBox(left, bottom, right, top))

@@ -1,8 +1,6 @@
 """Output follower layout"""
 
-import klayout.db as db
-
-from kit import LAYERS, PIN, Cell, metres, read_subckt
+from kit import PIN, Cell, metres, read_subckt, snap
 
 SPACE = 1.5
 
@@ -18,31 +16,14 @@ def sizes(name):
     return {"w": round(metres(parameters["w"]), 12), "l": round(metres(parameters["l"]), 12)}
 
 
-def snap(value):
-    """Nearest point of the 5 nm drawing grid."""
-    return round(value / 0.005) * 0.005
-
-
 def variant(pcell, parameters):
     return cell.layout.create_cell(pcell, "SG13_dev", parameters)
 
 
-def shapes(instance, layer, datatype=0):
-    """Merged shapes of one layer of a PCell, bottom to top, where it is placed."""
-    if isinstance(instance, db.Cell):
-        pcell, transform = instance, db.DCplxTrans()
-    else:
-        pcell, transform = instance.cell, instance.dcplx_trans
-    index = cell.layout.layer(LAYERS[layer], datatype)
-    region = db.Region(pcell.begin_shapes_rec(index)).merged()
-    boxes = [polygon.bbox().to_dtype(cell.layout.dbu).transformed(transform) for polygon in region.each()]
-    return sorted(boxes, key=lambda box: (box.center().y, box.center().x))
-
-
 def terminals(instance):
     """Base, collector and emitter bars of an npn13G2."""
-    base, collector = shapes(instance, "Metal1", PIN)
-    emitter, = shapes(instance, "Metal2", PIN)
+    base, collector = cell.shapes(instance, "Metal1", PIN)
+    emitter, = cell.shapes(instance, "Metal2", PIN)
     return base, collector, emitter
 
 
@@ -78,11 +59,11 @@ base2, collector2, emitter2 = terminals(sink2)
 
 # place the tap resistor and its MIM beside the pair
 tap_y = base1.center().y
-resistor = cell.place("rppd", tap_resistor, rtap_x, tap_y - shapes(rtap, "Metal1", PIN)[0].center().y)
-tap_end, vt_end = shapes(resistor, "Metal1", PIN)
+resistor = cell.place("rppd", tap_resistor, rtap_x, tap_y - cell.shapes(rtap, "Metal1", PIN)[0].center().y)
+tap_end, vt_end = cell.shapes(resistor, "Metal1", PIN)
 capacitor = cell.place("cmim", tap_capacitor, -ctap.left, sink1.dbbox().bottom - ctap.bottom)
-plate = shapes(capacitor, "Metal5")[0]
-top_plate = shapes(capacitor, "TopMetal1")[0]
+plate = cell.shapes(capacitor, "Metal5")[0]
+top_plate = cell.shapes(capacitor, "TopMetal1")[0]
 
 # join the tap top plate to the sink bases
 stack("Metal1", "TopMetal1", column, tap_y)
@@ -99,7 +80,7 @@ rail_bottom = snap(emitter1.center().y - 0.2)
 cell.box("Metal2", column - 0.3, rail_bottom, column + 0.3, vss_y)
 cell.box("Metal2", column - 0.3, rail_bottom, emitter1.left, emitter1.top)
 cell.box("Metal2", emitter1.right, emitter1.bottom, emitter2.left, emitter2.top)
-contact = shapes(substrate, "Metal1", PIN)[0]
+contact = cell.shapes(substrate, "Metal1", PIN)[0]
 cell.label("Metal1", "vss", contact.left, contact.bottom, contact.right, contact.top)
 
 # label vt on the far end of the tap resistor
@@ -123,8 +104,8 @@ cell.label("Metal2", "out", out_x - 0.6, collector1.top + 0.5, out_x + 0.6, coll
 bias_size = sizes("XRbias")
 rbias = variant("rppd", bias_size)
 bias = cell.place("rppd", bias_size, follower.dbbox().right + 1.0 - rbias.dbbox().left,
-                  base.center().y - shapes(rbias, "Metal1", PIN)[0].center().y)
-base_end, vdd_end = shapes(bias, "Metal1", PIN)
+                  base.center().y - cell.shapes(rbias, "Metal1", PIN)[0].center().y)
+base_end, vdd_end = cell.shapes(bias, "Metal1", PIN)
 cell.box("Metal1", base.left, base.bottom, base_end.right, base.top)
 
 # run vdd from the bias resistor to the follower collector
@@ -140,8 +121,8 @@ coupling_size = sizes("XCc2")
 cc2 = variant("cmim", coupling_size).dbbox()
 coupling = cell.place("cmim", coupling_size, bias.dbbox().right + 1.3 - cc2.left,
                       follower.dbbox().bottom - cc2.bottom)
-coupling_plate = shapes(coupling, "Metal5")[0]
-coupling_top = shapes(coupling, "TopMetal1")[0]
+coupling_plate = cell.shapes(coupling, "Metal5")[0]
+coupling_top = cell.shapes(coupling, "TopMetal1")[0]
 base_x = snap((base.right + bias.dbbox().left) / 2)
 stack("Metal1", "Metal5", base_x, base.center().y)
 cell.box("Metal5", base_x - 0.35, base.center().y - 0.4, coupling_plate.left + 1.0, base.center().y + 0.4)

@@ -4,7 +4,7 @@ import re
 
 import klayout.db as db
 
-from kit import Cell, metres, read_subckt
+from kit import Cell, metres, read_subckt, snap
 
 # stripe pitch at which the pSD and SalBlock of neighbouring rppd stripes merge
 PITCH = 0.86
@@ -34,10 +34,6 @@ layout = cell.layout
 
 def um(value):
     return metres(value) * 1e6
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 def boxes(instance, layer, datatype):

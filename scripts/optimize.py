@@ -197,13 +197,8 @@ def light_deck(env, stiff):
     if stiff:
         for code in ac.CODES:
             control += ac.code_block("1p", "_stiff", code, False)
-    preamble = "\n".join([
-        "anotau optimizer trim search",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {snapshot / 'anotau.spice'}",
-        f".include {snapshot / 'fixture.spice'}",
-    ]) + "\n"
+    preamble = spice.preamble("anotau optimizer trim search", env,
+                              [snapshot / "anotau.spice", snapshot / "fixture.spice"])
     return (preamble
             + ".param bit0=1 bit1=1 bit2=0\nVsup vsup 0 {vdd}\nVsrc src 0 dc 0 ac 1\n"
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
@@ -313,11 +308,8 @@ def main():
     folders = start_runs(out, arguments.schematic)
     reference = folders["typical"]
     design = Design(Netlist((reference / "cells.spice").read_text()))
-    cc1 = [line for line in design.netlist.lines if line.split()[:1] and "cap_cmim" in line
-           and design.netlist.subckt_of[design.netlist.lines.index(line)] == "apcore"
-           and line.split()[1:3] == ["in", "la"]]
-    cc1_farad = (number(re.search(r"w=(\S+)", cc1[0]).group(1)) * number(re.search(r"l=(\S+)", cc1[0]).group(1))
-                 * 1.5e-3)
+    cc1 = design.netlist.find("apcore", "cap_cmim", ["in", "la"])[0]
+    cc1_farad = design.netlist.value(cc1, "w") * design.netlist.value(cc1, "l") * 1.5e-3
     print("optimize: start values " + json.dumps(design.start), flush=True)
     print(f"optimize: trim unit {design.unit_um:.3f} um, switches {design.switch_um} um", flush=True)
 
@@ -368,10 +360,11 @@ def main():
                       "xatol": 2e-3, "fatol": 1e-3})
 
     # take the feasible point of least ripple, else the one of least cost
-    feasible = [item for item in history if item["cost"] < FAILED_COST
-                and violations(item["figures"])[0] == 0 and violations(item["figures"])[1] == 0]
+    judged = [(item, violations(item["figures"])) for item in history]
+    feasible = [(item, verdict[2]) for item, verdict in judged
+                if verdict is not None and verdict[0] == 0 and verdict[1] == 0]
     if feasible:
-        best = min(feasible, key=lambda item: violations(item["figures"])[2]["ripple_db"])
+        best = min(feasible, key=lambda pair: pair[1]["ripple_db"])[0]
         print(f"optimize: {len(feasible)} points meet every target, least ripple taken", flush=True)
     else:
         best = min(history, key=lambda item: item["cost"])
@@ -383,7 +376,6 @@ def main():
         shown = ", ".join(f"{k} {v:.3f}" if isinstance(v, float) else f"{k} {v}"
                           for k, v in item.items() if k != "f0_codes_ghz")
         print(f"optimize: {corner}: {shown}", flush=True)
-    (out / "history.json").write_text(json.dumps(history, indent=1))
     print(f"optimize: {len(history)} points in {out / 'history.json'}", flush=True)
 
 
