@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 CONFIG := signoff/anotau.toml
 CORNER ?= typical
-BENCHES := ac p1db power vce stability
+BENCHES := ac p1db model power vce stability
 DRAWN := apcore trim outbuf
 
 .PHONY: setup channel test signoff pending plots layout optimize optimize-schematic crossings $(BENCHES)
