@@ -8,7 +8,7 @@ CORNER ?= typical
 BENCHES := ac p1db model power vce stability
 DRAWN := apcore trim outbuf
 
-.PHONY: setup channel test signoff pending plots layout optimize optimize-schematic crossings $(BENCHES)
+.PHONY: setup channel test signoff pending plots datasheet layout optimize optimize-schematic crossings pulses $(BENCHES)
 
 setup: $(VENV)/.installed
 
@@ -35,6 +35,13 @@ pending:
 plots: setup
 	$(VENV)/bin/python doc/plot_response.py build/signoff/anotau/spec/ac/typical doc/response_typical.png
 
+# datasheet tables and plots, from the sign-off run left in build/signoff
+RUN ?= the last sign-off run
+
+datasheet: setup
+	$(VENV)/bin/python doc/datasheet_tables.py --signoff build/signoff --run "$(RUN)" --out doc/datasheet_tables.rst
+	$(VENV)/bin/python doc/plot_datasheet.py --signoff build/signoff --out doc
+
 # one bench at one corner, for example: make stability CORNER=slow
 $(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --out build/bench_$@_$(CORNER)
@@ -45,7 +52,7 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/kit.py circuit/%.spice
 	$(PYTHON_EXE) layout/$*.py
 
-# long runs outside CI, recorded in doc/optimization.rst and doc/crossings.rst
+# long runs outside CI, recorded in doc/optimization.rst, doc/crossings.rst and doc/pulses.rst
 EVALUATIONS ?= 200
 STEP ?= 0.05
 
@@ -57,3 +64,6 @@ optimize-schematic: setup
 
 crossings: setup layout
 	$(VENV)/bin/python scripts/crossings.py --out build/crossings 2>&1 | tee build/crossings.log
+
+pulses: setup layout
+	$(VENV)/bin/python scripts/pulses.py --out build/pulses 2>&1 | tee build/pulses.log
