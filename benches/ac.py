@@ -44,12 +44,32 @@ def code_block(feed, suffix, code, noise):
     return lines
 
 
-def deck(env, feeds=FEEDS, noise=True):
+def open_pins_block(feed):
+    """Trim drivers at code 7, then cut off: the bank's pull-downs alone set the code."""
+    return [
+        f"alterparam lfeed={feed}",
+        "alterparam bit0=1",
+        "alterparam bit1=1",
+        "alterparam bit2=1",
+        "reset",
+        "alter rt0 = 1e12",
+        "alter rt1 = 1e12",
+        "alter rt2 = 1e12",
+        "ac lin 161 10g 50g",
+        "let t = v(out)/v(in)",
+        "wrdata t_open.txt t",
+        "destroy all",
+    ]
+
+
+def deck(env, feeds=FEEDS, noise=True, open_pins=True):
     control = ["set num_threads=1", "op", "let iref_headroom = v(vdd) - v(iref)",
                "print iref_headroom", "destroy all"]
     for suffix, feed in feeds.items():
         for code in CODES:
             control += code_block(feed, suffix, code, noise and not suffix)
+    if open_pins:
+        control += open_pins_block(feeds[""])
     return (spice.preamble("anotau ac trim search", env)
             + ".param bit0=1 bit1=1 bit2=0\nVsup vsup 0 {vdd}\nVsrc src 0 dc 0 ac 1\n"
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
@@ -79,6 +99,7 @@ def main():
     env = spice.environment()
     expect = [f"t{suffix}_{code}.txt" for suffix in FEEDS for code in CODES]
     expect += [f"n_{code}.txt" for code in CODES]
+    expect.append("t_open.txt")
     print("ac: simulating 8 trim codes on the 1 nH feed and on a stiff rail", flush=True)
     folder, log = spice.run(deck(env), "ac", env, expect)
 
@@ -87,6 +108,7 @@ def main():
     fit = main_feed["fit"]
     f, density = read_wrdata_real(folder / f"n_{main_feed['best']}.txt")
     noise = noise_average(f, density)
+    open_pins = fit_allpass(*read_wrdata(folder / "t_open.txt"))
     passes = F0_MIN <= fit.f0_hz <= F0_MAX and fit.dtau_s >= DTAU_MIN
 
     values = {
@@ -104,6 +126,8 @@ def main():
         "trim_step_max_ghz": main_feed["steps"][1] / 1e9,
         "k_gain": fit.k,
         "tau0_ps": fit.tau0_s * 1e12,
+        "f0_open_pins_ghz": open_pins.f0_hz / 1e9,
+        "open_pins_shift_ghz": abs(open_pins.f0_hz - main_feed["f0s"][0]) / 1e9,
         "iref_headroom_v": spice.measured(log, "iref_headroom"),
         "f0_stiff_ghz": stiff["fit"].f0_hz / 1e9,
         "qd_stiff": stiff["fit"].qd,

@@ -76,7 +76,7 @@ def main():
     env = spice.environment()
     print("model: simulating 8 trim codes on the 1 nH feed", flush=True)
     expect = [f"t_{code}.txt" for code in ac.CODES]
-    folder, _ = spice.run(ac.deck(env, feeds={"": ac.FEEDS[""]}, noise=False),
+    folder, _ = spice.run(ac.deck(env, feeds={"": ac.FEEDS[""]}, noise=False, open_pins=False),
                           "transistors", env, expect)
     transistors = ac.figures(folder, "")
     fit = transistors["fit"]

@@ -64,7 +64,7 @@ def level_gain(job):
 def main():
     env = spice.environment()
     print("p1db: trim search over 8 codes", flush=True)
-    search = deck(env, {"": "1n"}, noise=False)
+    search = deck(env, {"": "1n"}, noise=False, open_pins=False)
     folder, _ = spice.run(search, "search", env, [f"t_{code}.txt" for code in CODES])
     code = figures(folder, "")["best"]
 
