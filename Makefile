@@ -1,5 +1,9 @@
 # anotau: the channel, its tests and its benches
 
+# the long runs pipe through tee, so a failed script must fail the target
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
@@ -35,12 +39,12 @@ pending:
 plots: setup
 	$(VENV)/bin/python doc/plot_response.py build/signoff/anotau/spec/ac/typical doc/response_typical.png
 
-# datasheet tables and plots, from the sign-off run left in build/signoff
-RUN ?= the last sign-off run
-
+# datasheet tables and plots, from the sign-off run left in build/signoff,
+# for example: make datasheet RUN="sign-off run of 2026-12-21"
 datasheet: setup
+	@test -n "$(RUN)" || { echo "datasheet: name the sign-off run with RUN=..."; exit 1; }
 	$(VENV)/bin/python doc/datasheet_tables.py --signoff build/signoff --run "$(RUN)" --out doc/datasheet_tables.rst
-	$(VENV)/bin/python doc/plot_datasheet.py --signoff build/signoff --out doc
+	$(VENV)/bin/python doc/plot_datasheet.py --signoff build/signoff --run "$(RUN)" --out doc
 
 # one bench at one corner, for example: make stability CORNER=slow
 $(BENCHES): setup layout

@@ -74,3 +74,11 @@ The drawn core's own row first held its flat gain K within 0.4 to 0.6, around th
 Output sinks lost their names in extraction
 -------------------------------------------
 The power bench read the output follower's sink Vce from ``@q.xdut.xoutput.xqs1``. Once outbuf was simulated from its extracted layout, the bench stopped with "no such vector", because the two sinks are drawn in parallel and the extraction cannot tell them apart, so they are named x4 and x5. The bench now probes x4, and a redraw that renames the sinks stops it with the same error rather than reading another device.
+
+Pulse delays moved with the time step
+-------------------------------------
+The first trial of the pulse records used a maximum step of 0.5 ps. Each pulse's delay then differed from the group delay averaged over its own spectrum by up to 0.1 ps a section in the model and 0.3 ps in the extracted transistors, which run with gear. That residue is the integrator's phase error, not the circuit. At 0.25 ps (111 steps a period at 36 GHz) it fell to 0.025 and 0.052 ps, and the pulse record uses that step.
+
+Long runs reported tee's status
+-------------------------------
+The long-run targets pipe their script through ``tee``, and make's default shell returned tee's status, so a failed optimizer, crossing or pulse run still ended ``make`` with success. The Makefile now runs its recipes in bash with ``pipefail``.

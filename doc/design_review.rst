@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading and hand calculation only. A second reading of the plan and the specification added the cases DR12 to DR14, a review of the first landing DR15 to DR18, and a review of the revised plan DR19 to DR23. DR16 and DR19 belong to the Verilog-A model, which is not built yet, and are not in the table. The table gives each failing case, its severity, the fix as built and the run or test that now covers it. "Sign-off run" means ``signoff run signoff/anotau.toml``, which CI runs on every landing. From this revision on, it simulates apcore, trim and outbuf from their extracted layouts and bias, infol and coil from their schematics.
+The architecture was reviewed before any design work, by reading and hand calculation only. A second reading of the plan and the specification added the cases DR12 to DR14, a review of the first landing DR15 to DR18, and a review of the revised plan DR19 to DR23. The table gives each failing case, its severity, the fix as built and the run or test that now covers it. "Sign-off run" means ``signoff run signoff/anotau.toml``, which CI runs on every landing. From this revision on, it simulates apcore, trim and outbuf from their extracted layouts and bias, infol and coil from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,11 @@ The architecture was reviewed before any design work, by reading and hand calcul
      - The p1db bench stopped at -6 dBm with 0.67 dB of compression at slow and printed -6 dBm, a bound and not a compression point.
      - The tone is stepped from -24 dBm and then from -12 to +4 dBm in 1 dB steps. The bench fails with a message if the gain has not dropped by 1 dB at the top level. In the sign-off run at slow on the extracted core the gain had dropped 7.5 dB at +4 dBm and the measured point is -6.1 dBm.
      - p1db bench at slow (row p1db), which prints gain_compression_db beside ip1db_dbm. tests/test_compression.py checks the compression point on a limiter of known P1dB and a sweep that stops short.
+   * - DR16
+     - serious
+     - The model as first planned carried no flat delay. The fit's tau0 is about 6 ps at typical and 7.6 ps at slow, one roll-off pole adds at most 1/(2 w) = 2.8 ps at 28 GHz, and the transistors' group-delay peak includes tau0, so the model's peak would sit about 11 % under the transistors' at slow.
+     - The model carries tau0 as its own second-order Pade all-pass stage, written with ddt on internal nodes beside the bridge and the roll-off pole. Its delay is within 0.1 % of the exact tau0 over 20 to 36 GHz at the fitted values.
+     - model bench at every corner, row model (at most 10 %). In the sign-off run of 2026-12-21 the model's peak lies within 0.09 % (typical) to 0.88 % (fast) of the extracted core's, with tau0 from 6.5 ps (typical) to 8.2 ps (slow). tests/test_model.py checks the compiled model against its transfer function, alone, in a cascade of four and with tau0 at zero.
    * - DR17
      - minor
      - Once apcore is drawn, a slip planted in circuit/apcore.spice only changes the LVS reference, not the netlist that is simulated.
@@ -97,6 +102,11 @@ The architecture was reviewed before any design work, by reading and hand calcul
      - At the passive crossings the landed bank needed its end codes for 28 GHz, with no step to spare before any layout capacitance, and the fit error at the fast-transistor crossing was 0.21 dB.
      - The bank was widened (unit 1.8 to 2.37 um, switches 2, 4 and 8 um to 3.4, 6.8 and 13.61 um), sized by the optimization with the extracted core, which also keeps 28 GHz between codes 1 and 6 at both crossings. The best codes are now 6 and 1 there, and the fit error is at most 0.16 dB on the 1 nH feed and 0.18 dB on the stiff rail. The wider bank misses its own loss and stray budgets, which stand in the pending list.
      - The two crossings are corners of signoff/anotau.toml (slow_fast_passives and fast_slow_passives), so every row of the sign-off run holds them. make crossings ran the others once (doc/crossings.rst).
+   * - DR19
+     - serious
+     - The planned model fault, a loss slip, could not fail a model row. Tank loss raises the zero Q and lowers the pole Q by equal first-order amounts, so (Qz + Qp)/2 rises with any imbalance, and a follower stopper at a tenth raises Qp.
+     - The fault types the coil at 900 pH instead of its value (tests/faults/coil_900p.patch, in circuit/coil.spice, which stays schematic), which pulls the whole bank's range low. It fails the row model_f0 on the model's own f0 (26.5 to 29.5 GHz).
+     - faults check of the sign-off run. In the sign-off run of 2026-12-21 the fault put the model's f0 at 24.4 to 26.2 GHz, outside the row at all six corners.
    * - DR20
      - serious
      - An optimizer that maximises the worst dtau raises L without end, grows the trim steps and spends the ripple allowance on imbalance.

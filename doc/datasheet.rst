@@ -1,0 +1,265 @@
+anotau datasheet
+================
+
+anotau is a second-order all-pass delay section centred on 28 GHz, built as a hard macro in IHP SG13G2 for the frequency-to-time stages of a mm-wave front end. It passes the band from 20 to 36 GHz at nearly flat amplitude and delays each frequency by a different amount: the group delay peaks at f0 and falls off on both sides, so a tone burst leaves the section later the nearer its carrier lies to f0. The peak-to-nominal delay dtau sets the delay Q, Q_D = dtau w0 / 4. A 3-bit trim code on static pins moves f0 in steps of about 0.5 GHz, so you can bring every die and corner back to 28 GHz.
+
+The core is the Rubin-Even single-transistor all-pass network of the SiGe original (A Millimeter-Wave Second-Order All-Pass Delay Network in BiCMOS, Section II): one npn13G2 whose base and collector are bridged by a series LC tank, with emitter degeneration R1 and gain capacitor C2, collector load R2 and rail decoupling C3. The tank coil is a lumped element outside the drawn core. Emitter followers buffer the input and the output. Every stage is AC-coupled through a MIM capacitor and has its own base bias, so no two signal Vbe stack on the 1.35 V rail.
+
+Block diagram
+-------------
+
+::
+
+                   vdd (1.35 to 1.65 V)
+                    |
+    in --+--------+ | +--------------------+       +--------+
+    50   | infol  |-Cc1->  apcore  Q1       |-core->| outbuf |--> out
+    ohm  | follow |   la  R1||C2  R2  C3   |       | follow |    (next section)
+         +--------+   |               |    +--------+
+            |        coil (641 pH)   C1       |
+            |         |               |       |
+            |         lb --- trim bank --- core
+            |              trim0..2 (static, 1.2 V logic)
+            +--------------- vt <- bias <- iref (200 uA) ----+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Block
+     - Drawn
+     - Contents
+   * - bias
+     - no
+     - npn13G2 reference with an sg13_lv_pmos beta helper, fed from the iref pin. Its output vt reaches each stage's base through a series rppd and a local MIM.
+   * - infol
+     - no
+     - Input coupling MIM, base bias, emitter follower with a 180 ohm base stopper, npn13G2 sink.
+   * - apcore
+     - yes
+     - The all-pass core: Q1 (Nx 2, 2.3 mA), R1 with C2, R2 with its own 10 ohm feed, C1 from lb to the collector, C3 with its damping rppd, Cc1, base bias from a Vbe plus I R1 replica.
+   * - coil
+     - no
+     - 641 pH with a Q of 8 at 28 GHz and 27 C, loss rising 3800 ppm/K.
+   * - trim
+     - yes
+     - Three binary bits of MIM, sg13_lv_nmos switch and MIM across the tank. Switch nodes and gates are held at vss through rppd.
+   * - outbuf
+     - yes
+     - Output coupling MIM, base bias, emitter follower and sink.
+
+Ports and operating conditions
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Use and DC level at typical (1.5 V, 27 C)
+   * - vdd, vss
+     - supply
+     - 1.35 to 1.65 V. The macro draws 9.7 mA at typical.
+   * - in
+     - input
+     - Signal from a 50 ohm source. The pin is AC-coupled, so any source DC level can be used.
+   * - out
+     - output
+     - Emitter follower output, 0.59 V DC. It drives the next section's input or a load of the same kind (the benches load it with a copy of the input follower).
+   * - iref
+     - input
+     - 200 uA reference current into the pin. The pin sits at vt less the helper's Vsg, 0.38 V at typical, so at least 0.95 V is left for your current source at every corner.
+   * - trim0, trim1, trim2
+     - input
+     - Static trim code from a 1.2 V logic supply (1.08 to 1.32 V), trim0 the LSB. Each pin is held at vss through an rppd pull-down and draws about 24 uA when driven high through 1 kohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply vdd
+     - 1.35 V
+     - 1.5 V
+     - 1.65 V
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - Reference current into iref
+     -
+     - 200 uA
+     -
+   * - Trim logic supply
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+
+The supply range is set by the npn13G2's breakdown (BVCEO of 1.4 V minimum). At 1.65 V the largest Vce of any HBT, with a 28 GHz tone at -14 dBm, is 1.32 V.
+
+Performance
+-----------
+
+The tables below are generated from the sign-off run, and every figure is marked with what made it. "extracted" means apcore, trim and outbuf simulated from their extracted layouts (capacitance only, Magic) with bias, infol and the coil from their schematics and the estimated wire loads between the cells. "model" means the Verilog-A model of the section, fitted to that extracted core at the same corner. Every figure of the section is taken after the best trim code, the code whose f0 lies nearest 28 GHz, with a 0.5 ohm and 1 nH supply feed, a 50 ohm source and the load copy on the output. The corners are typical (tt, 1.5 V, 27 C), slow (ss, 1.35 V, 85 C, resistors, capacitors and HBTs at their worst case), slow_cold (slow at -20 C), fast (ff, 1.65 V, -20 C, best case), and two passive crossings, slow_fast_passives (slow transistors with best-case resistors and capacitors) and fast_slow_passives (the reverse).
+
+.. include:: datasheet_tables.rst
+
+Response
+~~~~~~~~
+
+.. image:: datasheet_response.png
+   :alt: abs(T) and group delay at typical, slow and fast, extracted core
+
+After the trim the group delay peaks between 26 and 27.5 GHz, a little below f0, because the section's Q is low and the bridge's zero and pole Q differ slightly. The slow corner has the lowest Q_D and the broadest peak. Among other causes, the coil's loss rises by 22 % from 27 to 85 C there.
+
+Trim
+~~~~
+
+.. image:: datasheet_trim.png
+   :alt: f0 against trim code at the six corners, extracted core
+
+Compression and noise
+~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: datasheet_p1db.png
+   :alt: output against available input power at 28 GHz, slow corner, extracted core
+
+.. image:: datasheet_noise.png
+   :alt: output noise density at typical, extracted core
+
+Behavioural model
+-----------------
+
+The Verilog-A model (``model/anotau.va``, module ``anotau_section``) describes one section by its transfer function:
+
+::
+
+    T(s) = K A(s) D(s) / (1 + s/wp)
+    A(s) = (s^2 - s w0/Qz + w0^2) / (s^2 + s w0/Qp + w0^2)      Qz = Q_D + dq,  Qp = Q_D - dq
+    D(s) = (1 - s tau0/2 + (s tau0)^2/12) / (1 + s tau0/2 + (s tau0)^2/12)
+
+A(s) is the bridge, with the split dq between zero and pole Q that the fit finds. wp is the roll-off pole of the followers and wiring. D(s) is a second-order Pade all-pass that carries the flat delay tau0 of the two followers and the coupling networks, about 6.5 ps at typical and 8 ps at slow. One roll-off pole adds at most 1/(2 w), 2.8 ps at 28 GHz, so the flat delay cannot be folded into wp or Q_D without distorting them. Over 20 to 36 GHz the Pade stage's delay is within 0.1 % of the exact tau0 at these values.
+
+Every state is an internal node written with ``ddt``, and the output is an ideal voltage source. Its input draws no current, so sections cascade by connecting one instance's output to the next one's input. The model holds from 20 to 36 GHz. Note that it passes DC with gain K, where the macro is AC-coupled, and that it has no noise, compression or supply dependence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Parameter
+     - Unit
+     - Meaning
+   * - k
+     - 1
+     - gain at f0, negative because the bridge inverts. About -0.27 (-11.5 dB) at typical.
+   * - f0
+     - Hz
+     - centre frequency
+   * - qd
+     - 1
+     - delay Q, (Qz + Qp)/2
+   * - dq
+     - 1
+     - half the difference Qz - Qp
+   * - fp
+     - Hz
+     - roll-off pole
+   * - tau0
+     - s
+     - flat delay, at least 0
+
+Compile it with OpenVAF and load it before the analysis, as the model bench does in its own run folder:
+
+::
+
+    openvaf model/anotau.va -o anotau.osdi
+
+    .model section anotau_section k=-0.2656 f0=27.91e9 qd=1.845 dq=-0.055 fp=70.97e9 tau0=6.47e-12
+    Nsection in out 0 section
+    .control
+    pre_osdi anotau.osdi
+    ...
+
+The model bench (``signoff sim signoff/anotau.toml model --corner CORNER``) runs the transistor trim search at the corner, fits K, f0, Q_D, dq, fp and tau0 at the best code, simulates the compiled model in .ac with those values and compares the group-delay peaks over 20 to 36 GHz. The model's own f0 and Q_D come from a fit of its response, and stand in rows of their own, so a slip in the circuit that moves the section also moves a figure of the model. The model bench's figures at each corner are in the tables above.
+
+.. image:: datasheet_model.png
+   :alt: group delay of the Verilog-A model against the extracted core at typical and slow
+
+The model also carries long records of frequency-coded pulses through one section and a cascade of four (``make pulses``, outside CI). In the run of 2026-12-21 at typical, 2000 Gaussian tone bursts with carriers from 20 to 36 GHz arrived within 0.54 ps of the model's group delay at their carrier through one section, and within 2.1 ps through four. The 24 GHz pulses arrived 8.1 ps after the 32 GHz pulses through one section and 31.9 ps after them through four. Five pulses through the extracted transistors at typical arrived within 0.34 ps of the model's pulses from 20 to 32 GHz and 0.81 ps later at 36 GHz, where the fitted model's group delay lies 0.8 ps below the transistors'. The pulse record (doc/pulses.rst) gives the settings and every figure.
+
+Layout
+------
+
+apcore, trim and outbuf are drawn by short klayout.db scripts from the kit's PCells, and each passes DRC and LVS in its own sign-off configuration. The coil connects to the la and lb pads on TopMetal2 at apcore's edge.
+
+.. list-table::
+   :header-rows: 0
+
+   * - .. image:: layout_apcore.png
+          :alt: apcore layout
+     - .. image:: layout_trim.png
+          :alt: trim bank layout
+     - .. image:: layout_outbuf.png
+          :alt: output follower layout
+
+Changes from the SiGe original
+------------------------------
+
+The SiGe original (A Millimeter-Wave Second-Order All-Pass Delay Network in BiCMOS) is a single section in a 130 nm SiGe BiCMOS process, with transmission-line inductors and no tuning (its Sections II and IV). anotau keeps its core and its layout-focused optimization, and changes the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Change
+     - Reason
+     - Effect on the figures
+   * - Supply 1.35 to 1.65 V, set by breakdown
+     - The npn13G2's BVCEO is 1.4 V minimum, and every HBT's Vce must stay under 1.5 V at 1.65 V with a signal present. Each stage is AC-coupled with its own base bias, so no two Vbe stack on the low rail.
+     - Vce is at most 1.32 V at 1.65 V. The followers and the separate biasing add current, so the supply power is 14.6 mW at typical, against 9.3 mW for the original (its Table I). The low rail limits Q1's swing, but the input P1dB is still -6.1 dBm at slow.
+   * - Lumped coils outside the drawn core
+     - The original's tank inductors are transmission lines over deep trench, modelled from its kit's PCells (its Section II). Here the coil is a lumped 641 pH element with a Q of 8 at 28 GHz and pads on TopMetal2 at the core's edge, so the core can be drawn and extracted without an electromagnetic model.
+     - The coil's loss is part of the tank, so Q_D is lower than the original's 3.6: 1.84 at typical and 1.51 at slow. The coil is not extracted. A coil that differs from 641 pH moves f0 by half its relative error, which the trim can take only within what the corners leave of its range.
+   * - A 3-bit trim bank across the tank
+     - rppd spreads by plus or minus 10 % and MIM by plus or minus 10 % between corners. The original measured its f0 6.23 GHz away from simulation, blamed on resistor tolerance and unmodelled parasitics (its Section III). Here the untrimmed f0 spreads from 27.0 to 29.5 GHz over the corners.
+     - With the best code f0 lies within 27.9 to 28.3 GHz at every corner. The bank adds about 10 ohm of tank loss and 18 fF of stray capacitance, which lower Q_D and which miss the bank's own budgets (see below).
+   * - Input and output followers
+     - The section must drive the next section directly and be driven from a 50 ohm source.
+     - The followers add the flat delay tau0 of about 6.5 ps and a roll-off pole near 70 GHz, and the section's gain is K of about -0.27.
+
+Application notes
+-----------------
+
+Biasing the iref pin
+~~~~~~~~~~~~~~~~~~~~
+
+Feed 200 uA into iref from vdd through a PMOS mirror or any current source that works down to 0.95 V of headroom. The pin sits near 0.4 V (0.37 to 0.42 V over the corners). The stages' bias is derived from this current, so its accuracy sets the section's currents.
+
+Driving the trim pins
+~~~~~~~~~~~~~~~~~~~~~
+
+Drive trim0 to trim2 from static 1.2 V logic. The benches drive each pin through 1 kohm with 100 ps edges. Each pin and each switch node is held at vss through an rppd, so an open pin reads as 0 and open pins give code 0, the highest f0. The ac bench records this at every corner: it drives the pins to code 7, cuts the drivers off through 1 Tohm and fits f0 again. The row open_pins in the tables holds that f0 to the code-0 f0 within 0.05 GHz.
+
+Choosing the code
+~~~~~~~~~~~~~~~~~
+
+Each code step lowers f0 by 0.4 to 0.75 GHz. Code 3 is the untrimmed setting. Measure the section's transfer from 20 to 36 GHz once per die, fit the all-pass to it as the ac bench does, and choose the code whose fitted f0 lies nearest 28 GHz. Note that the group-delay peak lies 0.8 to 2.1 GHz below f0 over the corners, so it cannot stand in for f0. The tables give f0 for every code at every corner. At every corner the best code lies between 1 and 6, so each end of the bank keeps a code to spare for mismatch and the coil's tolerance.
+
+Cascading sections
+~~~~~~~~~~~~~~~~~~
+
+Connect one section's out to the next section's in. Each section loses about 11.5 dB (K near -0.27), so a cascade of four loses about 46 dB and needs gain between sections in a real front end. Note that the benches drive in from 50 ohm and load out with a follower copy. Driven from the previous section's follower, a section sees another source impedance, and this project has not simulated a cascade on transistors. Trim each section on its own, in place.
+
+Host supply
+~~~~~~~~~~~
+
+The benches feed vdd through 0.5 ohm and 1 nH, as a bond wire and package would, and the section damps its own rail with C3 (8 pF) and a series rppd. The rows marked stiff repeat the ac figures with a 1 pH feed, so the section works with a low-impedance on-chip rail too. A supply ramp, a 10 % dip, an iref step and an input spike leave less than 0.1 mV of ringing at the output at every corner.
+
+Open items
+----------
+
+The trim bank misses the architecture's budgets of 3 ohm of added tank loss at code 7 and 10 fF of stray capacitance at code 0 (9.9 ohm and 18.5 fF at typical, extracted). The sg13_lv_nmos switch's on-resistance and off capacitance set both figures against the tuning range the passive crossings need. Both rows stand unmet in the project's pending list, with three recorded attempts each. The stretch rows (dtau of 35 ps and ripple of 1.5 dB) are missed at the slow corner and at the passive crossings.

@@ -26,7 +26,7 @@ anotau is a 28 GHz second-order all-pass delay section in IHP SG13G2, built as a
 
 ## Results
 
-Every figure below is from the sign-off run `signoff run signoff/anotau.toml` of 2026-12-20 on this tree. apcore, trim and outbuf are simulated from their extracted layouts (C only, Magic), and bias, infol and the lumped coil from their schematics, with the estimated wire loads of `circuit/anotau.spice` between the cells. The sign-off's own table labels such mixed runs "schematic", because three blocks are not drawn. Each figure is taken after the best trim code, the code whose f0 lies nearest 28 GHz. The corners are the four locked ones and the two passive crossings (slow transistors with fast passives, fast transistors with slow passives), which are corners of the configuration too.
+Every figure below is from the sign-off run `signoff run signoff/anotau.toml` of 2026-12-21 on this tree. apcore, trim and outbuf are simulated from their extracted layouts (C only, Magic), and bias, infol and the lumped coil from their schematics, with the estimated wire loads of `circuit/anotau.spice` between the cells. The sign-off's own table labels such mixed runs "schematic", because three blocks are not drawn. Each figure is taken after the best trim code, the code whose f0 lies nearest 28 GHz. The corners are the four locked ones and the two passive crossings (slow transistors with fast passives, fast transistors with slow passives), which are corners of the configuration too.
 
 | Row | Limit | Typical | Worst corner | Netlist |
 |---|---|---|---|---|
@@ -42,7 +42,10 @@ Every figure below is from the sign-off run `signoff run signoff/anotau.toml` of
 | Largest HBT Vce at 1.65 V | at most 1.5 V | 1.26 V (85 C) | 1.32 V (slow transistors, fast passives, 85 C) | extracted core |
 | Output ringing after ramp and spike | at most 1 mV | 0.039 mV | 0.064 mV (fast transistors, slow passives) | extracted core |
 | Bias line ringing | at most 1 mV | 0.0003 mV | 0.0003 mV | extracted core |
-| Verilog-A model group-delay peak | within 10 % | | not built yet | |
+| Verilog-A model group-delay peak against the transistors | at most 10 % | 0.09 % | 0.88 % (fast) | model against extracted core |
+| Model's own f0 | 26.5 to 29.5 GHz | 27.89 GHz | 27.86 (slow transistors, fast passives) to 28.25 GHz (fast transistors, slow passives) | model |
+| Model's own Q_D | at least 1.0 | 1.84 | 1.51 (slow) | model |
+| f0 with the trim pins open, less f0 at code 0 | at most 0.05 GHz | 0.0001 GHz | 0.00012 GHz (slow) | extracted core |
 
 The untrimmed f0 (code 3) is 27.91 GHz at typical, 28.12 GHz at slow, 27.63 GHz at slow_cold, 28.54 GHz at fast, 29.45 GHz with slow transistors and fast passives, and 26.97 GHz with fast transistors and slow passives. At every corner the best code lies between 1 and 6, so each end of the bank keeps a code to spare.
 
@@ -52,7 +55,9 @@ The plot shows abs(T) and the group delay at the typical corner for trim codes 0
 
 ![Response at the typical corner](doc/response_typical.png)
 
-The configuration also holds the project's own rows at every corner: the fit's rms error on the 1 nH feed and on a stiff rail (at most 0.2 dB and 2 degrees, worst 0.18 dB at fast on the stiff rail), the trim steps (0.2 to 1.0 GHz, monotonic, 0.40 to 0.75 GHz here), the iref pin's headroom (at least 0.15 V, worst 0.95 V), the intrinsic Vce of both follower sinks (at least 0.2 V, worst 0.32 V) and f0, dtau, Q_D and ripple again on the stiff rail. What is not built yet, and the trim bank's two unmet budget rows, are listed in `signoff/pending`, which CI prints.
+The configuration also holds the project's own rows at every corner: the fit's rms error on the 1 nH feed and on a stiff rail (at most 0.2 dB and 2 degrees, worst 0.18 dB at fast on the stiff rail), the trim steps (0.2 to 1.0 GHz, monotonic, 0.40 to 0.75 GHz here), the iref pin's headroom (at least 0.15 V, worst 0.95 V), the intrinsic Vce of both follower sinks (at least 0.2 V, worst 0.32 V) and f0, dtau, Q_D and ripple again on the stiff rail. The trim bank's two unmet budget rows are listed in `signoff/pending`, which CI prints.
+
+The datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical and maximum over the corners, the f0 of every trim code at every corner, the Verilog-A model and how to use it, the changes from the SiGe original and application notes. Its tables and plots are generated from the last sign-off run by `make datasheet RUN="..."`.
 
 ## Drawn cells
 
@@ -75,7 +80,7 @@ The trim bank's rows hold the plan's budgets, which the bank widened for the pas
 
 ## Getting started
 
-You need the machine's `signoff` command, ngspice, KLayout with its Python module in `$PYTHON_EXE`, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
+You need the machine's `signoff` command, ngspice, OpenVAF, KLayout with its Python module in `$PYTHON_EXE`, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
 
 On a fresh machine these two commands do all the set-up. The first draws the three cells and simulates the whole channel at the typical corner on their extracted layouts (trim search, fit and noise), and the second runs the tests of the measurement code:
 
@@ -92,15 +97,16 @@ To run one bench at one corner while you work, give the bench and the corner:
 make stability CORNER=slow
 ```
 
-The benches are `ac`, `p1db`, `power`, `vce` and `stability`, and the corners are `typical`, `slow`, `slow_cold`, `fast`, `slow_fast_passives` and `fast_slow_passives`.
+The benches are `ac`, `p1db`, `model`, `power`, `vce` and `stability`, and the corners are `typical`, `slow`, `slow_cold`, `fast`, `slow_fast_passives` and `fast_slow_passives`.
 
-Three long runs stay outside CI, and their results are recorded in `doc/`:
+Four long runs stay outside CI, and their results are recorded in `doc/`:
 
 | Command | What it does | Record |
 |---|---|---|
 | `make optimize` | Nelder-Mead search of C1, C2, L, R1, R2 and the bank's size on the extracted core, both feeds, six corners | doc/optimization.rst |
 | `make optimize-schematic` | the same search on the schematic of every block | doc/optimization.rst |
 | `make crossings` | the ac, power and stability benches at the six crossings | doc/crossings.rst |
+| `make pulses` | frequency-coded tone bursts through the Verilog-A model, one section and a cascade of four, and a short record on the extracted transistors at typical | doc/pulses.rst |
 
 ## Files
 
@@ -108,13 +114,14 @@ Three long runs stay outside CI, and their results are recorded in `doc/`:
 |---|---|
 | circuit/ | one block a file: bias, infol, apcore, coil, trim, outbuf, and the channel anotau |
 | layout/ | the klayout.db scripts of apcore, trim and outbuf, and the PCell loader they share |
-| benches/ | ngspice decks, the fixture they share, the ac and p1db commands and each drawn cell's own bench |
+| model/ | the Verilog-A model of one section, compiled by OpenVAF in each run's folder |
+| benches/ | ngspice decks, the fixture they share, the ac, p1db and model commands and each drawn cell's own bench |
 | anotau/ | the all-pass fit, ripple, group delay, noise average, trim-code selection, tone amplitude and compression point |
-| scripts/ | the optimizer and the crossing runs, with the crossings' configuration |
+| scripts/ | the optimizer, the crossing runs with their configuration, and the pulse records |
 | tests/ | pytest tests of that code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review table, the design notes, the optimization and crossing records and the plot scripts |
+| doc/ | the datasheet with its table and plot generators, the design review table, the design notes, the optimization, crossing and pulse records and the plot scripts |
 
-The planted faults are a swap of trim0 and trim1 at the channel level, which fails the trim-step row, and C1's bottom plate drawn onto vss in apcore's layout script, which fails apcore's LVS.
+The planted faults are a swap of trim0 and trim1 at the channel level, which fails the trim-step row, the coil typed at 900 pH instead of its value, which fails the model's own f0 row, and C1's bottom plate drawn onto vss in apcore's layout script, which fails apcore's LVS.
 
 The measurement code uses numpy, scipy and scikit-rf, pinned in `requirements.txt`.
