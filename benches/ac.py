@@ -95,6 +95,14 @@ def figures(folder, suffix):
     }
 
 
+def print_figures(values):
+    """Print each figure as 'name = value' for the sign-off, refusing one that is not finite."""
+    for name, value in values.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main():
     env = spice.environment()
     expect = [f"t{suffix}_{code}.txt" for suffix in FEEDS for code in CODES]
@@ -138,10 +146,7 @@ def main():
     }
     for code, f0 in main_feed["f0s"].items():
         values[f"f0_code{code}_ghz"] = f0 / 1e9
-    for name, value in values.items():
-        if isinstance(value, float) and not math.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(values)
 
 
 if __name__ == "__main__":

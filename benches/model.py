@@ -28,6 +28,7 @@ FP_NONE_HZ = 1e15
 
 def compile_model(folder):
     """Compile the Verilog-A source into the run's folder and return the library's name."""
+    folder.mkdir(parents=True, exist_ok=True)
     target = folder / "anotau.osdi"
     target.unlink(missing_ok=True)
     result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)],
@@ -50,11 +51,16 @@ def parameters(fit):
     }
 
 
+def model_card(values):
+    """The .model line of one section, from parameters in Hz, seconds and plain numbers."""
+    return ".model section anotau_section " + " ".join(
+        f"{name}={value:.9g}" for name, value in values.items())
+
+
 def model_deck(library, values):
-    card = " ".join(f"{name}={value:.9g}" for name, value in values.items())
     return "\n".join([
         "anotau model ac",
-        f".model section anotau_section {card}",
+        model_card(values),
         "Vsrc in 0 dc 0 ac 1",
         "Nsection in out 0 section",
         ".control",
@@ -106,10 +112,7 @@ def main():
         "qd": own.qd,
         "dtau_ps": own.dtau_s * 1e12,
     }
-    for name, value in figures.items():
-        if isinstance(value, float) and not math.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    ac.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -19,11 +19,11 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import model as model_bench  # noqa: E402
 import spice  # noqa: E402
 from anotau.allpass import MeasurementError, group_delay, read_wrdata  # noqa: E402
 
 CONFIG = "signoff/anotau.toml"
-SOURCE = ROOT / "model" / "anotau.va"
 FIGURES = ["code", "k", "fit_f0_ghz", "fit_qd", "fit_dq", "fp_ghz", "tau0_ps"]
 
 # pulse records
@@ -95,26 +95,14 @@ def run_model_bench(out):
 
 
 def model_card(figures):
-    values = {
+    return model_bench.model_card({
         "k": figures["k"],
         "f0": figures["fit_f0_ghz"] * 1e9,
         "qd": figures["fit_qd"],
         "dq": figures["fit_dq"],
         "fp": figures["fp_ghz"] * 1e9,
         "tau0": figures["tau0_ps"] * 1e-12,
-    }
-    card = " ".join(f"{name}={value:.9g}" for name, value in values.items())
-    return f".model section anotau_section {card}"
-
-
-def compile_model(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    target = folder / "anotau.osdi"
-    target.unlink(missing_ok=True)
-    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
-    if result.returncode != 0 or not target.is_file():
-        raise spice.SimulationError(f"openvaf failed on {SOURCE}: {result.stderr.strip()}")
-    return target.name
+    })
 
 
 def write_record(path, carriers, amplitude, start):
@@ -329,7 +317,7 @@ def run_model_record(out, figures, count, seed, start):
     rng = np.random.default_rng(seed)
     carriers = rng.choice(CARRIERS_GHZ * 1e9, size=count)
     centres, stop = write_record(folder / "record.txt", carriers, MODEL_AMPLITUDE, 0.0)
-    library = compile_model(folder)
+    library = model_bench.compile_model(folder)
     card = model_card(figures)
     print(f"\nmodel record: {count} pulses, seed {seed}, carriers {CARRIERS_GHZ[0]} to "
           f"{CARRIERS_GHZ[-1]} GHz every {CARRIERS_GHZ[1] - CARRIERS_GHZ[0]} GHz, {stop * 1e9:.1f} ns, "
