@@ -61,7 +61,7 @@ The datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical an
 
 ## Drawn cells
 
-apcore, trim and outbuf are drawn by one short klayout.db script each (`layout/`), from the kit's PCells with the sizes read from the cell's SPICE file, so new values need no edit of a script. `make layout` writes them to `build/gds/`. Each has its own configuration of kind analog at the typical, slow and fast corners, with zero DRC errors and an LVS match required, and one electrical row on the block alone. Figures are from `signoff run signoff/CELL.toml` on this tree, on the extracted cell.
+apcore, trim and outbuf are drawn by one short klayout.db script each (`layout/`), from the kit's PCells with the sizes read from the cell's SPICE file, so new values need no edit of a script. `make layout` writes them to `build/gds/`. Each has its own configuration of kind analog at the typical, slow and fast corners, with zero DRC errors and an LVS match required, and one electrical row on the block alone. Figures are from `signoff run signoff/CELL.toml` of 2026-12-21 on this tree, on the extracted cell.
 
 | Cell | Area (limit) | Row on the block alone | Typical | Worst corner |
 |---|---|---|---|---|
