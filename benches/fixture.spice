@@ -22,7 +22,13 @@ Rt2 d2 trim2 1k
 Rsrc src in 50
 
 * device
-Xdut vdd 0 in out iref trim0 trim1 trim2 anotau
+Xdut vdd 0 in out iref trim0 trim1 trim2 la lb anotau
+
+* tank coil on the coil pads, outside the macro
+Xcoil la lb coil
+* coil leads, 30 um of TopMetal2 each from the pads at the macro edge to the coil
+Cw_la la 0 3f
+Cw_lb lb 0 3f
 
 * load copy on its own supply, so supply power leaves it out
 Vload vload 0 {vdd}

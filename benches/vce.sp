@@ -11,7 +11,7 @@ Vsup vsup 0 {vdd}
 Vsrc src 0 dc 0 sin(0 0.1262 28g)
 
 .options method=gear reltol=1e-4
-.save v(vdd) v(iref) v(out) v(xdut.drive) v(xdut.core) v(xdut.la) v(xdut.xcore.emit)
+.save v(vdd) v(iref) v(out) v(xdut.drive) v(xdut.core) v(la) v(xdut.xcore.emit)
 .save v(xdut.xcore.pgate) v(xdut.xcore.rep) v(xdut.xcore.repe)
 .tran 1p 3n
 

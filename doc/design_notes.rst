@@ -82,3 +82,7 @@ The first trial of the pulse records used a maximum step of 0.5 ps. Each pulse's
 Long runs reported tee's status
 -------------------------------
 The long-run targets pipe their script through ``tee``, and make's default shell returned tee's status, so a failed optimizer, crossing or pulse run still ended ``make`` with success. The Makefile now runs its recipes in bash with ``pipefail``.
+
+Coil moved out of the channel netlist
+-------------------------------------
+The coil sits outside the hard macro, on its la and lb pads, so the channel subcircuit in ``circuit/anotau.spice`` now has the ports la and lb, and the coil with its two lead estimates (Cw_la, Cw_lb) moved to the bench fixture. The three inter-cell estimates (Cw_drive, Cw_core, Cw_out) stay in the channel netlist until the macro is drawn. The move changes no node of the circuit, and ``signoff sim signoff/anotau.toml ac --corner typical --samples 0`` gave the same figures before and after it (runs of 2026-12-21, apcore, trim and outbuf extracted, bias, infol and the coil from their schematics): f0 27.9066 GHz, Q_D 1.84454, dtau 42.0787 ps and ripple 0.69481 dB at code 3 in both. Every figure the bench prints was equal to the last digit.

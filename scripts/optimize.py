@@ -189,7 +189,7 @@ def light_deck(env, stiff):
                "print isink", "destroy all"]
     for code in ac.CODES:
         block = ac.code_block("1n", "", code, False)
-        block.insert(-1, "let drive = v(xdut.drive) - v(xdut.la)")
+        block.insert(-1, "let drive = v(xdut.drive) - v(la)")
         block.insert(-1, f"wrdata i_{code}.txt drive")
         control += block
 
