@@ -73,7 +73,7 @@ The drawn core's own row first held its flat gain K within 0.4 to 0.6, around th
 
 Output sinks lost their names in extraction
 -------------------------------------------
-The power bench read the output follower's sink Vce from ``@q.xdut.xoutput.xqs1``. Once outbuf was simulated from its extracted layout, the bench stopped with "no such vector", because the two sinks are drawn in parallel and the extraction cannot tell them apart, so they are named x4 and x5. The bench now probes x4, and a redraw that renames the sinks stops it with the same error rather than reading another device.
+The power bench read the output follower's sink Vce from ``@q.xdut.xoutput.xqs1``. Once outbuf was simulated from its extracted layout, the bench stopped with "no such vector", because the two sinks are drawn in parallel and the extraction cannot tell them apart, so they are named x4 and x5. The bench now probes x4, and a redraw that renames the sinks stops it with the same error rather than reading another device. Once infol and bias are drawn their devices are renumbered too, and the locked power row would have stopped with the probes. The power deck now reads the supply current alone, and the sink rows have a bench of their own (``benches/sinks.py``) that finds every npn13G2 whose collector sits on the follower's output and whose emitter sits on vss in the netlist it simulates, and takes the lowest Vce of each group. A renamed net stops that bench with a message naming the net, and fails only the sink rows.
 
 Pulse delays moved with the time step
 -------------------------------------

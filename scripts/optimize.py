@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import ac  # noqa: E402
 import spice  # noqa: E402
 from anotau.allpass import MeasurementError, read_wrdata  # noqa: E402
+from anotau.netlist import hbts, sinks  # noqa: E402
 
 CONFIG = "signoff/anotau.toml"
 CORNERS = ["typical", "slow", "slow_cold", "fast", "slow_fast_passives", "fast_slow_passives"]
@@ -184,8 +185,12 @@ def light_deck(env, stiff):
     # the channel and fixture are the copies taken at the start, so an edit of the tree
     # during a run cannot reach it
     snapshot = pathlib.Path(env["SNAPSHOT"])
-    control = ["set num_threads=1", "op",
-               "let isink = @q.xdut.xinput.xqs1.qnpn13g2[ic] + @q.xdut.xinput.xqs2.qnpn13g2[ic]",
+
+    # find the input follower's sinks by their nets, as extraction renames them
+    channel = "\n".join(pathlib.Path(path).read_text()
+                        for path in (env["SIGNOFF_NETLIST"], snapshot / "anotau.spice"))
+    currents = [device.probe("xdut", "ic") for device in sinks(hbts(channel), "drive")]
+    control = ["set num_threads=1", "op", "let isink = " + " + ".join(currents),
                "print isink", "destroy all"]
     for code in ac.CODES:
         block = ac.code_block("1n", "", code, False)
