@@ -10,7 +10,7 @@ VENV := .venv
 CONFIG := signoff/anotau.toml
 CORNER ?= typical
 BENCHES := ac p1db model power vce stability
-DRAWN := apcore trim outbuf
+DRAWN := bias infol apcore trim outbuf
 
 .PHONY: setup channel test signoff pending plots datasheet layout optimize optimize-schematic crossings pulses $(BENCHES)
 

@@ -28,8 +28,4 @@ XCtap tap vss cap_cmim w=25.8u l=25.8u
 XQs1 out tap vss vss npn13G2 Nx=10
 XQs2 out tap vss vss npn13G2 Nx=10
 
-* wire load, estimated
-* 30 um of Metal3 from Cin to the stopper
-Cw_base base vss 3f
-
 .ends

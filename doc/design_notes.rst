@@ -86,3 +86,15 @@ The long-run targets pipe their script through ``tee``, and make's default shell
 Coil moved out of the channel netlist
 -------------------------------------
 The coil sits outside the hard macro, on its la and lb pads, so the channel subcircuit in ``circuit/anotau.spice`` now has the ports la and lb, and the coil with its two lead estimates (Cw_la, Cw_lb) moved to the bench fixture. The three inter-cell estimates (Cw_drive, Cw_core, Cw_out) stay in the channel netlist until the macro is drawn. The move changes no node of the circuit, and ``signoff sim signoff/anotau.toml ac --corner typical --samples 0`` gave the same figures before and after it (runs of 2026-12-21, apcore, trim and outbuf extracted, bias, infol and the coil from their schematics): f0 27.9066 GHz, Q_D 1.84454, dtau 42.0787 ps and ripple 0.69481 dB at code 3 in both. Every figure the bench prints was equal to the last digit.
+
+Input follower's output impedance above the plan's Rd
+-----------------------------------------------------
+The plan put the real part of the input follower's output impedance near 13 ohm at 4 mA. The drawn cell alone gives 26.7 ohm at 28 GHz at typical (25.6 ohm on its schematic), because the 180 ohm base stopper added after the plan appears at the emitter divided by beta(jw), and the sinks' collector capacitance sits on the same node. The figure follows fT, so it spans 19.4 ohm at fast to 34.8 ohm at slow. The cell's own row was first written as the typical design point within 20 % and missed at both slow and fast (``signoff run signoff/infol.toml``). It now holds 16.5 to 40 ohm, the corner spread with 15 % margin, which a shorted stopper (13 ohm at typical) still fails. The channel's figures already include this impedance, because the whole channel is simulated.
+
+DRC of the input follower
+-------------------------
+The first DRC runs of the drawn infol failed four rules. The ptap1 stood 0.3 um from a sink's pSD (pSD.b, 0.31 um), and now stands 0.6 um further out. Via2 to Via4 arrays of more than three rows need the wider array spacing (V2.b1 to V4.b1), so the emitter arrays are three rows deep. The collector's drop to Ccol's plate left a 0.5 um TopMetal1 flange beside the plate (TM1.a), and its landing sat 1.02 um from the vdd rail (TM1.b, 1.64 um). The via stack now lands on the plate itself, past the rail's end.
+
+Buried layer neck at the helper's well tap
+------------------------------------------
+The first DRC run of the drawn bias cell failed NBL.a (nBuLay at least 1 um wide) twice at the helper's n-well tap. The kit derives nBuLay 1 um inside every n-well wider than 3 um, and the ntap1's own nBuLay overlapped that region only in part, leaving a neck under 1 um. The tap now sits at mid-height beside the helper, with the n-well drawn 1 um beyond the tap's nBuLay, so the two regions merge.

@@ -33,5 +33,5 @@ def plot(cell):
 
 
 if __name__ == "__main__":
-    for name in sys.argv[1:] or ["apcore", "trim", "outbuf"]:
+    for name in sys.argv[1:] or ["bias", "infol", "apcore", "trim", "outbuf"]:
         plot(name)
