@@ -12,7 +12,7 @@ CORNER ?= typical
 BENCHES := ac p1db model power vce stability
 DRAWN := bias infol apcore trim outbuf
 
-.PHONY: setup channel test signoff pending plots datasheet layout optimize optimize-schematic crossings pulses $(BENCHES)
+.PHONY: setup channel test signoff pending plots datasheet layout optimize optimize-schematic crossings pulses switch $(BENCHES)
 
 setup: $(VENV)/.installed
 
@@ -56,7 +56,7 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/kit.py circuit/%.spice
 	$(PYTHON_EXE) layout/$*.py
 
-# long runs outside CI, recorded in doc/optimization.rst, doc/crossings.rst and doc/pulses.rst
+# long runs outside CI, recorded in doc/optimization.rst, doc/crossings.rst, doc/pulses.rst and doc/switch.rst
 EVALUATIONS ?= 200
 STEP ?= 0.05
 
@@ -71,3 +71,8 @@ crossings: setup layout
 
 pulses: setup layout
 	$(VENV)/bin/python scripts/pulses.py --out build/pulses 2>&1 | tee build/pulses.log
+
+switch:
+	for corner in typical slow fast; do \
+		signoff sim scripts/switch.toml switch --corner $$corner --samples 0 --out build/switch/$$corner || exit 1; \
+	done

@@ -98,3 +98,39 @@ The first DRC runs of the drawn infol failed four rules. The ptap1 stood 0.3 um 
 Buried layer neck at the helper's well tap
 ------------------------------------------
 The first DRC run of the drawn bias cell failed NBL.a (nBuLay at least 1 um wide) twice at the helper's n-well tap. The kit derives nBuLay 1 um inside every n-well wider than 3 um, and the ntap1's own nBuLay overlapped that region only in part, leaving a neck under 1 um. The tap now sits at mid-height beside the helper, with the n-well drawn 1 um beyond the tap's nBuLay, so the two regions merge.
+
+Least loss and stray of the trim switch
+---------------------------------------
+Each bit of the bank is a unit MIM on each side of one switch, with the switch width following the bit. At code 7 the bank's series resistance is the switch's, so the added tank loss is r_add = omega L p / Q_bank = omega^2 L p Ron Cbit, with Cbit the series pair of a bit's units. At code 0 the larger side's stray is close to Cunit x / (1 + x) summed over the bits, where x is the switch node's capacitance to vss over the unit's (junction, pull-down and wiring). The range the bank gives is close to the units' series capacitance over (1 + x), less the switch's drain-to-source capacitance. For a fixed range the product of loss and stray is therefore close to omega^2 L p times the range times Ron Coff, whatever the switch width and unit size. Wider switches move loss into stray, and only a better Ron Coff or a smaller range lowers both.
+
+The range follows from the passive crossings. The untrimmed f0 spans 26.97 to 29.45 GHz over the six corners, and the best code must lie between 1 and 6. With C1 re-centred so that both ends keep the same margin, 28 GHz must lie above the mean of codes 6 and 7 at slow transistors with fast passives and below the mean of codes 0 and 1 at fast transistors with slow passives. This needs at least 68 % of the present range, about 12 fF between code 0 and code 7 in the trim bank testbench, against 17.6 fF in the drawn bank. The MIM corners (10 %) are counted.
+
+The bound below takes the switch alone, from the one-device run at 28 GHz (the record Trim switch alone, ``make switch`` of 2026-12-21, schematic): no pull-down, no wiring, MIM units of any size, switches of any width, the tank capacitance C1 plus the bank at code 3 held at its present 38.7 fF, and a range of 12 fF. The rows hold at every corner, so slow, with the most Ron, binds.
+
+.. list-table:: Least loss and stray of the switch alone, range 12 fF
+   :header-rows: 1
+
+   * - Switch
+     - Corner
+     - Least loss with the stray at 10 fF (ohm)
+     - Least stray with the loss at 3 ohm (fF)
+   * - one finger
+     - typical
+     - 3.9
+     - 17.4
+   * - one finger
+     - slow
+     - 5.7
+     - no design reaches 3 ohm
+   * - four fingers
+     - typical
+     - 3.3
+     - 12.2
+   * - four fingers
+     - slow
+     - 4.9
+     - 31.7
+
+Even without pull-downs and wiring, no bank of this switch meets 3 ohm and 10 fF together at slow, and the four-finger switch misses the pair at typical too. The drawn bank adds its rppd pull-downs (about 2.5 fF on each switch node at 20 kohm in the schematic) and the switch-node wiring (about 4 fF more in the extraction), and it has 17.6 fF of range, so its figures (9.9 ohm and 18.5 fF at typical) lie well above the bound. Meeting both budgets needs a switch whose Ron Coff is about 1.7 times lower at slow, or budgets set from this bound.
+
+A fourth attempt drew the switches in fingers and shortened the switch-node wiring. It cut the stray to 15.2 fF but raised the loss to 11.3 ohm at typical, extracted, and took dtau at slow down to 29.6 ps, so it was not landed. Both rows now carry the four attempts' records (doc/trim_attempts/) as out of reach in the bank's configuration, and stay printed as unmet.
