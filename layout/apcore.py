@@ -16,28 +16,8 @@ PAD_VIAS = {"vt1_columns": 3, "vt1_rows": 3, "vt2_columns": 2, "vt2_rows": 2}
 LANDING = 0.82
 
 core = kit.Cell("apcore")
-devices = kit.read_subckt("apcore")
-
-
-def size(name, key):
-    """A device parameter in um."""
-    return kit.metres(devices[name][1][key]) * 1e6
-
-
-def metal(layer, left, bottom, right, top):
-    left, bottom, right, top = map(snap, (left, bottom, right, top))
-    core.box(layer, min(left, right), min(bottom, top), max(left, right), max(bottom, top))
-
-
-def shape(layer, datatype, left, bottom, right, top):
-    """A box on a layer that kit.LAYERS does not name."""
-    box = db.DBox(*map(snap, (left, bottom, right, top)))
-    core.top.shapes(core.layout.layer(layer, datatype)).insert(box)
-
-
-def via(bottom, top, x, y, **counts):
-    """A via stack of the kit centred on (x, y)."""
-    return core.place("via_stack", {"b_layer": bottom, "t_layer": top, **counts}, snap(x), snap(y))
+devices = core.devices
+size, metal, shape, via = core.size, core.metal, core.shape, core.via
 
 
 def mim(name, left, bottom):

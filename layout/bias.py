@@ -11,28 +11,8 @@ LANDING = 0.82
 SPACE = 1.5
 
 bias = kit.Cell("bias")
-devices = kit.read_subckt("bias")
-
-
-def size(name, key):
-    """A device parameter in um."""
-    return kit.metres(devices[name][1][key]) * 1e6
-
-
-def metal(layer, left, bottom, right, top):
-    left, bottom, right, top = map(snap, (left, bottom, right, top))
-    bias.box(layer, min(left, right), min(bottom, top), max(left, right), max(bottom, top))
-
-
-def shape(layer, datatype, left, bottom, right, top):
-    """A box on a layer that kit.LAYERS does not name."""
-    box = db.DBox(*map(snap, (left, bottom, right, top)))
-    bias.top.shapes(bias.layout.layer(layer, datatype)).insert(box)
-
-
-def via(bottom, top, x, y, **counts):
-    """A via stack of the kit centred on (x, y)."""
-    return bias.place("via_stack", {"b_layer": bottom, "t_layer": top, **counts}, snap(x), snap(y))
+devices = bias.devices
+size, metal, shape, via = bias.size, bias.metal, bias.shape, bias.via
 
 
 def resistor(name, x, y):

@@ -14,27 +14,13 @@ CUT, PITCH = 0.19, 0.41
 TOP_CUT, TOP_PITCH = 0.42, 0.84
 
 cell = kit.Cell("infol")
-devices = kit.read_subckt("infol")
-
-
-def size(name, key):
-    """A device parameter in um."""
-    return kit.metres(devices[name][1][key]) * 1e6
+devices = cell.devices
+size, metal, via = cell.size, cell.metal, cell.via
 
 
 def metres(name, key):
     """A device parameter in metres, without float residue (19.0u reads 1.8999999999999998e-05)."""
     return round(kit.metres(devices[name][1][key]), 12)
-
-
-def metal(layer, left, bottom, right, top):
-    left, bottom, right, top = map(snap, (left, bottom, right, top))
-    cell.box(layer, min(left, right), min(bottom, top), max(left, right), max(bottom, top))
-
-
-def via(bottom, top, x, y, **counts):
-    """A via stack of the kit centred on (x, y)."""
-    return cell.place("via_stack", {"b_layer": bottom, "t_layer": top, **counts}, snap(x), snap(y))
 
 
 def mim(name, left, bottom):

@@ -80,6 +80,7 @@ class Cell:
         self.library = load_library()
         self.top = self.layout.create_cell(name)
         self.name = name
+        self.devices = read_subckt(name)
 
     def layer(self, name, datatype=DRAWING):
         return self.layout.layer(LAYERS[name], datatype)
@@ -106,6 +107,24 @@ class Cell:
 
     def box(self, layer, left, bottom, right, top, datatype=DRAWING):
         self.top.shapes(self.layer(layer, datatype)).insert(db.DBox(left, bottom, right, top))
+
+    def size(self, device, key):
+        """A parameter of one of the cell's devices in um."""
+        return metres(self.devices[device][1][key]) * 1e6
+
+    def metal(self, layer, left, bottom, right, top):
+        """A box on the grid, its corners in either order."""
+        left, bottom, right, top = map(snap, (left, bottom, right, top))
+        self.box(layer, min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+
+    def shape(self, layer, datatype, left, bottom, right, top):
+        """A box on a layer that LAYERS does not name."""
+        box = db.DBox(*map(snap, (left, bottom, right, top)))
+        self.top.shapes(self.layout.layer(layer, datatype)).insert(box)
+
+    def via(self, bottom, top, x, y, **counts):
+        """A via stack of the kit centred on (x, y)."""
+        return self.place("via_stack", {"b_layer": bottom, "t_layer": top, **counts}, snap(x), snap(y))
 
     def label(self, layer, name, left, bottom, right, top):
         """Pin box and port text on a metal, in the top cell."""
