@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 CONFIG := signoff/anotau.toml
 CORNER ?= typical
-BENCHES := ac p1db model power vce stability
+BENCHES := ac p1db model power sinks vce stability
 DRAWN := bias infol apcore trim outbuf
 
 .PHONY: setup channel test signoff pending plots datasheet layout optimize optimize-schematic crossings pulses switch $(BENCHES)

@@ -30,10 +30,10 @@ Block diagram
      - Drawn
      - Contents
    * - bias
-     - no
+     - yes
      - npn13G2 reference with an sg13_lv_pmos beta helper, fed from the iref pin. Its output vt reaches each stage's base through a series rppd and a local MIM.
    * - infol
-     - no
+     - yes
      - Input coupling MIM, base bias, emitter follower with a 180 ohm base stopper, npn13G2 sink.
    * - apcore
      - yes
@@ -73,6 +73,9 @@ Ports and operating conditions
    * - trim0, trim1, trim2
      - input
      - Static trim code from a 1.2 V logic supply (1.08 to 1.32 V), trim0 the LSB. Each pin is held at vss through an rppd pull-down and draws about 24 uA when driven high through 1 kohm.
+   * - la, lb
+     - tank
+     - Pads of the tank coil on TopMetal2, which you place outside the macro: 641 pH with a Q of 8 at 28 GHz between la and lb. la is Q1's base, at 1.15 V DC, and lb sits at the same level through the coil, so the coil must carry no other DC path. The benches count 3 fF of lead on each pad.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +107,7 @@ The supply range is set by the npn13G2's breakdown (BVCEO of 1.4 V minimum). At 
 Performance
 -----------
 
-The tables below are generated from the sign-off run, and every figure is marked with what made it. "extracted" means apcore, trim and outbuf simulated from their extracted layouts (capacitance only, Magic) with bias, infol and the coil from their schematics and the estimated wire loads between the cells. "model" means the Verilog-A model of the section, fitted to that extracted core at the same corner. Every figure of the section is taken after the best trim code, the code whose f0 lies nearest 28 GHz, with a 0.5 ohm and 1 nH supply feed, a 50 ohm source and the load copy on the output. The corners are typical (tt, 1.5 V, 27 C), slow (ss, 1.35 V, 85 C, resistors, capacitors and HBTs at their worst case), slow_cold (slow at -20 C), fast (ff, 1.65 V, -20 C, best case), and two passive crossings, slow_fast_passives (slow transistors with best-case resistors and capacitors) and fast_slow_passives (the reverse).
+The tables below are generated from the sign-off run, and every figure is marked with what made it. "extracted" means bias, infol, apcore, trim and outbuf simulated from their extracted layouts (capacitance only, Magic), with the coil from its schematic in the bench fixture and the three estimated wire loads between the cells (5 fF on the follower's output, 5 fF on the collector net and 10 fF on the output pin), which the drawn macro will replace. "model" means the Verilog-A model of the section, fitted to that extracted core at the same corner. Every figure of the section is taken after the best trim code, the code whose f0 lies nearest 28 GHz, with a 0.5 ohm and 1 nH supply feed, a 50 ohm source and the load copy on the output. The corners are typical (tt, 1.5 V, 27 C), slow (ss, 1.35 V, 85 C, resistors, capacitors and HBTs at their worst case), slow_cold (slow at -20 C), fast (ff, 1.65 V, -20 C, best case), and two passive crossings, slow_fast_passives (slow transistors with best-case resistors and capacitors) and fast_slow_passives (the reverse).
 
 .. include:: datasheet_tables.rst
 
@@ -155,7 +158,7 @@ Every state is an internal node written with ``ddt``, and the output is an ideal
      - Meaning
    * - k
      - 1
-     - gain at f0, negative because the bridge inverts. About -0.27 (-11.5 dB) at typical.
+     - gain at f0, negative because the bridge inverts. About -0.26 (-11.7 dB) at typical.
    * - f0
      - Hz
      - centre frequency
@@ -178,7 +181,7 @@ Compile it with OpenVAF and load it before the analysis, as the model bench does
 
     openvaf model/anotau.va -o anotau.osdi
 
-    .model section anotau_section k=-0.2656 f0=27.91e9 qd=1.845 dq=-0.055 fp=70.97e9 tau0=6.47e-12
+    .model section anotau_section k=-0.2593 f0=28.04e9 qd=1.830 dq=-0.036 fp=70.78e9 tau0=7.34e-12
     Nsection in out 0 section
     .control
     pre_osdi anotau.osdi
@@ -189,22 +192,27 @@ The model bench (``signoff sim signoff/anotau.toml model --corner CORNER``) runs
 .. image:: datasheet_model.png
    :alt: group delay of the Verilog-A model against the extracted core at typical and slow
 
-The model also carries long records of frequency-coded pulses through one section and a cascade of four (``make pulses``, outside CI). In the run of 2026-12-21 at typical, 2000 Gaussian tone bursts with carriers from 20 to 36 GHz arrived within 0.54 ps of the model's group delay at their carrier through one section, and within 2.1 ps through four. The 24 GHz pulses arrived 8.1 ps after the 32 GHz pulses through one section and 31.9 ps after them through four. Five pulses through the extracted transistors at typical arrived within 0.34 ps of the model's pulses from 20 to 32 GHz and 0.81 ps later at 36 GHz, where the fitted model's group delay lies 0.8 ps below the transistors'. The pulse record (doc/pulses.rst) gives the settings and every figure.
+The model also carries long records of frequency-coded pulses through one section and a cascade of four (``make pulses``, outside CI). In the run of 2026-12-21 at typical, made before infol and bias were drawn, 2000 Gaussian tone bursts with carriers from 20 to 36 GHz arrived within 0.54 ps of the model's group delay at their carrier through one section, and within 2.1 ps through four. The 24 GHz pulses arrived 8.1 ps after the 32 GHz pulses through one section and 31.9 ps after them through four. Five pulses through the extracted transistors at typical arrived within 0.34 ps of the model's pulses from 20 to 32 GHz and 0.81 ps later at 36 GHz, where the fitted model's group delay lies 0.8 ps below the transistors'. The pulse record (doc/pulses.rst) gives the settings and every figure.
 
 Layout
 ------
 
-apcore, trim and outbuf are drawn by short klayout.db scripts from the kit's PCells, and each passes DRC and LVS in its own sign-off configuration. The coil connects to the la and lb pads on TopMetal2 at apcore's edge.
+The five active cells are drawn by short klayout.db scripts from the kit's PCells, and each passes DRC and LVS in its own sign-off configuration. The coil connects to the la and lb pads on TopMetal2 at apcore's edge. The hard macro that joins the five cells is not drawn yet.
 
 .. list-table::
    :header-rows: 0
 
-   * - .. image:: layout_apcore.png
+   * - .. image:: layout_bias.png
+          :alt: bias reference layout
+     - .. image:: layout_infol.png
+          :alt: input follower layout
+     - .. image:: layout_apcore.png
           :alt: apcore layout
-     - .. image:: layout_trim.png
+   * - .. image:: layout_trim.png
           :alt: trim bank layout
      - .. image:: layout_outbuf.png
           :alt: output follower layout
+     -
 
 Changes from the SiGe original
 ------------------------------
@@ -220,13 +228,13 @@ The SiGe original (A Millimeter-Wave Second-Order All-Pass Delay Network in BiCM
      - Effect on the figures
    * - Supply 1.35 to 1.65 V, set by breakdown
      - The npn13G2's BVCEO is 1.4 V minimum, and every HBT's Vce must stay under 1.5 V at 1.65 V with a signal present. Each stage is AC-coupled with its own base bias, so no two Vbe stack on the low rail.
-     - Vce is at most 1.32 V at 1.65 V. The followers and the separate biasing add current, so the supply power is 14.6 mW at typical, against 9.3 mW for the original (its Table I). The low rail limits Q1's swing, but the input P1dB is still -6.1 dBm at slow.
+     - Vce is at most 1.32 V at 1.65 V. The followers and the separate biasing add current, so the supply power is 14.6 mW at typical, against 9.3 mW for the original (its Table I). The low rail limits Q1's swing, but the input P1dB is still -5.4 dBm at slow.
    * - Lumped coils outside the drawn core
      - The original's tank inductors are transmission lines over deep trench, modelled from its kit's PCells (its Section II). Here the coil is a lumped 641 pH element with a Q of 8 at 28 GHz and pads on TopMetal2 at the core's edge, so the core can be drawn and extracted without an electromagnetic model.
-     - The coil's loss is part of the tank, so Q_D is lower than the original's 3.6: 1.84 at typical and 1.51 at slow. The coil is not extracted. A coil that differs from 641 pH moves f0 by half its relative error, which the trim can take only within what the corners leave of its range.
+     - The coil's loss is part of the tank, so Q_D is lower than the original's 3.6: 1.83 at typical and 1.40 at slow. The coil is not extracted. A coil that differs from 641 pH moves f0 by half its relative error, which the trim can take only within what the corners leave of its range.
    * - A 3-bit trim bank across the tank
      - rppd spreads by plus or minus 10 % and MIM by plus or minus 10 % between corners. The original measured its f0 6.23 GHz away from simulation, blamed on resistor tolerance and unmodelled parasitics (its Section III). Here the untrimmed f0 spreads from 27.0 to 29.5 GHz over the corners.
-     - With the best code f0 lies within 27.9 to 28.3 GHz at every corner. The bank adds about 10 ohm of tank loss and 18 fF of stray capacitance, which lower Q_D and which miss the bank's own budgets (see below).
+     - With the best code f0 lies within 27.8 to 28.4 GHz at every corner. The bank adds about 10 ohm of tank loss and 18 fF of stray capacitance, which lower Q_D and which miss the bank's own budgets (see below).
    * - Input and output followers
      - The section must drive the next section directly and be driven from a 50 ohm source.
      - The followers add the flat delay tau0 of about 6.5 ps and a roll-off pole near 70 GHz, and the section's gain is K of about -0.27.

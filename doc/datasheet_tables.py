@@ -15,7 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = "anotau"
-CELLS = ["apcore", "trim", "outbuf"]
+CELLS = ["bias", "infol", "apcore", "trim", "outbuf"]
 CODES = range(8)
 UNTRIMMED = 3
 SIZE_FIGURES = {"area_um2", "width_um", "height_um"}
@@ -50,6 +50,7 @@ class Row:
     statistic: str
     stretch: bool
     mark: str
+    out_of_reach: bool
 
 
 def report(text):
@@ -128,6 +129,7 @@ def rows_of(name):
                 corners=[] if size else entry.get("corners", list(corners)), at=at,
                 samples=entry.get("samples", 0), statistic=entry.get("statistic", "worst"),
                 stretch=entry.get("stretch", False), mark=mark,
+                out_of_reach=bool(entry.get("out_of_reach")),
             ))
     return rows, corners
 
@@ -256,6 +258,8 @@ def status(row, verdict, pending, path):
         return f"stretch {words}"
     if words == "met":
         return "met"
+    if row.out_of_reach:
+        return "unmet, out of reach"
     return "unmet, pending" if pending else "unmet"
 
 
@@ -538,7 +542,7 @@ def main():
         + "The drawn cells' own rows "
           "are simulated on the extracted cell alone. A figure marked model vs extracted compares the model's "
           "group-delay peak with the extracted core's at the same corner. Note that the sign-off tool's own "
-          "table labels the channel's runs schematic, because bias, infol and the coil are not drawn.\n\n"
+          "table labels the channel's runs schematic, because the coil, which stays outside the macro, is a schematic cell.\n\n"
         + trim_tables(trim, corners, run)
         + "\n"
         + model_table(args.signoff, list(corners), run)

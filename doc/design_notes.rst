@@ -73,7 +73,7 @@ The drawn core's own row first held its flat gain K within 0.4 to 0.6, around th
 
 Output sinks lost their names in extraction
 -------------------------------------------
-The power bench read the output follower's sink Vce from ``@q.xdut.xoutput.xqs1``. Once outbuf was simulated from its extracted layout, the bench stopped with "no such vector", because the two sinks are drawn in parallel and the extraction cannot tell them apart, so they are named x4 and x5. The bench now probes x4, and a redraw that renames the sinks stops it with the same error rather than reading another device. Once infol and bias are drawn their devices are renumbered too, and the locked power row would have stopped with the probes. The power deck now reads the supply current alone, and the sink rows have a bench of their own (``benches/sinks.py``) that finds every npn13G2 whose collector sits on the follower's output and whose emitter sits on vss in the netlist it simulates, and takes the lowest Vce of each group. A renamed net stops that bench with a message naming the net, and fails only the sink rows.
+The power bench read the output follower's sink Vce from ``@q.xdut.xoutput.xqs1``. Once outbuf was simulated from its extracted layout, the bench stopped with "no such vector", because the two sinks are drawn in parallel and the extraction cannot tell them apart, so they are named x4 and x5. The bench then probed x4, so that a redraw that renamed the sinks would stop it with the same error rather than read another device. Once infol and bias are drawn their devices are renumbered too, and the locked power row would have stopped with the probes. The power deck now reads the supply current alone, and the sink rows have a bench of their own (``benches/sinks.py``) that finds every npn13G2 whose collector sits on the follower's output and whose emitter sits on vss in the netlist it simulates, and takes the lowest Vce of each group. A renamed net stops that bench with a message naming the net, and fails only the sink rows.
 
 Pulse delays moved with the time step
 -------------------------------------
@@ -134,3 +134,7 @@ The bound below takes the switch alone, from the one-device run at 28 GHz (the r
 Even without pull-downs and wiring, no bank of this switch meets 3 ohm and 10 fF together at slow, and the four-finger switch misses the pair at typical too. The drawn bank adds its rppd pull-downs (about 2.5 fF on each switch node at 20 kohm in the schematic) and the switch-node wiring (about 4 fF more in the extraction), and it has 17.6 fF of range, so its figures (9.9 ohm and 18.5 fF at typical) lie well above the bound. Meeting both budgets needs a switch whose Ron Coff is about 1.7 times lower at slow, or budgets set from this bound.
 
 A fourth attempt drew the switches in fingers and shortened the switch-node wiring. It cut the stray to 15.2 fF but raised the loss to 11.3 ohm at typical, extracted, and took dtau at slow down to 29.6 ps, so it was not landed. Both rows now carry the four attempts' records (doc/trim_attempts/) as out of reach in the bank's configuration, and stay printed as unmet.
+
+Drawn input follower moved the slow corner's trim code
+------------------------------------------------------
+With infol and bias drawn, the sign-off run of 2026-12-21 gave Q_D 1.40 and dtau 32.1 ps at slow, against 1.51 and 34.3 ps with both cells from their schematics, and the worst ripple rose from 1.75 to 1.94 dB. Drawing bias alone changed nothing (``signoff sim`` of the ac bench at slow with infol's layout key removed, outside CI). The extracted infol holds 10.5 fF from its output to vss, most of it the sinks' collector metal, which the schematic never had. A 10.5 fF capacitor on the schematic's output gave the same figures, while the 11.7 fF on the follower's base (Cin's bottom plate) did not move them. The added load raises f0 by about 0.27 GHz at every code at slow, so code 3 (28.38 GHz) lost to code 4 (27.82 GHz). Q_D at a given code moved by less than 0.5 %, so the loss in Q_D is the code change, and the ripple rose by about 0.3 dB at every code. Every row keeps its margin, so no change was made. A narrower collector bus (0.3 um above the bars instead of 1.1 um) took 2.1 fF off, but it would carry each sink's 2 mA in under 0.8 um of Metal1, and it was not kept.

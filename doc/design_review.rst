@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading and hand calculation only. A second reading of the plan and the specification added the cases DR12 to DR14, a review of the first landing DR15 to DR18, and a review of the revised plan DR19 to DR23. The table gives each failing case, its severity, the fix as built and the run or test that now covers it. "Sign-off run" means ``signoff run signoff/anotau.toml``, which CI runs on every landing. From this revision on, it simulates apcore, trim and outbuf from their extracted layouts and bias, infol and coil from their schematics.
+The architecture was reviewed before any design work, by reading and hand calculation only. A second reading of the plan and the specification added the cases DR12 to DR14, a review of the first landing DR15 to DR18, a review of the revised plan DR19 to DR23, and a review of the second landing and the hard-macro plan DR24 to DR30. The table gives each failing case, its severity, the fix as built and the run or test that now covers it. "Sign-off run" means ``signoff run signoff/anotau.toml``, which CI runs on every landing. It now simulates bias, infol, apcore, trim and outbuf from their extracted layouts and the coil from its schematic in the bench fixture, with the channel's three estimated wire loads between the cells. The hard macro is not drawn yet, so rows that need it are marked not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -127,4 +127,38 @@ The architecture was reviewed before any design work, by reading and hand calcul
      - The lead and pad estimates on la and lb (8 fF) stayed on the nets between cells while the pads were drawn inside apcore, and the area budgets were too small for the MIMs and the pull-downs.
      - Cw_la and Cw_lb are 3 fF each, for the coil leads alone. The drawn cells lost their own estimates. The area rows are 12500, 1500 and 2500 um2.
      - Area rows of the three cells: 11419, 1312 and 2041 um2.
-
+   * - DR24
+     - serious
+     - Moving the trim-pin slip into the macro's layout script would leave one circuit fault and two layout faults, where the specification asks for two in circuits and one in layout, and the apcore plate fault is caught by LVS, which the channel's models configuration does not run.
+     - The trim-pin slip stays a patch of circuit/anotau.spice (tests/faults/trim_pins_swapped.patch), which follows the file's new ports. The coil slip and the apcore plate slip stay as they are. Moving the trim-pin fault's entry to the macro's own configuration, where the macro's LVS catches it, is not built yet, because the macro is not drawn.
+     - faults check of the sign-off run: the trim-pin slip fails trim_step_min. The LVS half is in signoff/pending (macro-trim-pin-fault).
+   * - DR25
+     - serious
+     - Listing the macro with a layout key would reach the plain decks only, while the command benches kept including the schematic channel, and deleting the inter-cell estimates in the same step as the coil move would break the check that the figures are unchanged.
+     - The coil and its two lead estimates moved to the bench fixture first, circuit/anotau.spice gained the ports la and lb, and Cw_drive, Cw_core and Cw_out stay. The ac bench at typical gave the same f0, Q_D, dtau and ripple before and after the move (design notes, Coil moved out of the channel netlist). The second half (the macro in every command bench's cell list, the estimates deleted) is not built yet.
+     - ``signoff sim signoff/anotau.toml ac --corner typical`` before and after the move, 2026-12-21. The second half is in signoff/pending (macro).
+   * - DR26
+     - serious
+     - benches/power.sp probed devices inside infol, outbuf and bias, which drawing renumbers, so the locked power row would stop with an ngspice error, and the optimizer read the sink current from the same probes.
+     - The power deck reads the supply current and the iref pin only. The sink rows moved to the sinks bench (benches/sinks.py), which finds every npn13G2 with its collector on the follower's output and its emitter on vss in the netlist it simulates (anotau/netlist.py, tested in tests/test_netlist.py) and fails with the net's name when none is found. The optimizer finds the input sinks the same way. With infol and bias drawn the bench finds the extracted sinks (x8 and x9 in infol).
+     - power row at typical and the rows infol_sink_vce and outbuf_sink_vce at every corner of the sign-off run.
+   * - DR27
+     - serious
+     - A 50 um TopMetal2 route from apcore's pads to a pad on the macro's top edge, over a TopMetal1 rail, adds 3.5 to 9 fF on lb and takes the bank's spare code at fast_slow_passives.
+     - Not built yet: the macro's floorplan and its tank wiring budget come with the drawn macro. The project row best_code (best trim code 1 to 6 at every corner) is in place now.
+     - row best_code at every corner of the sign-off run. The wiring budget is in signoff/pending (macro).
+   * - DR28
+     - serious
+     - One work item held about fifteen deliverables, and the trim redraw would have moved f0 inside the step that compares figures across the coil move.
+     - The work is split in two. This revision holds infol and bias drawn, the power-deck split, the coil move and the trim bank's budgets. The coil move was checked before any cell changed, and the trim bank's fourth attempt was not landed. The macro, its configuration, LEF, symbol and fault move come next.
+     - the sign-off runs of this revision. The rest is in signoff/pending (macro, macro-trim-pin-fault).
+   * - DR29
+     - minor
+     - A vss-drop figure from sheet resistance alone misses the via cuts, where 4 mA through one Via1 cut drops 36 mV.
+     - infol's sink emitters return through arrays of 135 cuts on each of Via2 to Via4 and 44 TopVia1 cuts, 0.33 ohm or 0.65 mV for each sink at 2 mA, and Qr's emitter through 12 Via1 cuts and a Metal2 strap, 0.94 ohm or 0.19 mV at 0.2 mA. Both figures are in the scripts' comments. The drop from each sink to Qr's emitter across the macro is not built yet.
+     - hand figures in layout/infol.py and layout/bias.py. The macro's figure is in signoff/pending (macro).
+   * - DR30
+     - minor
+     - The macro's GDS did not depend on the leaf GDS in the Makefile, the LEF must exist before signoff's lef group runs, and a coil listed in the macro's configuration fails for want of a layout.
+     - Not built yet, with the macro.
+     - signoff/pending (macro).
