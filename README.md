@@ -98,7 +98,7 @@ make channel
 make test
 ```
 
-`bash .ci/run` is what CI runs: the tests, the layouts, then `signoff run` on every configuration in `signoff/`, then the pending list. It takes about 15 minutes on 8 cores.
+`bash .ci/run` is what CI runs: the tests, the layouts, then `signoff run` on every configuration in `signoff/`, then the pending list. It takes about 22 minutes on 8 cores (21 min 27 s for the run of 2026-12-21).
 
 To run one bench at one corner while you work, give the bench and the corner:
 
