@@ -1,11 +1,11 @@
 """Output follower layout"""
 
-from kit import PIN, Cell, metres, read_subckt, snap
+from kit import PIN, Cell, metres, snap
 
 SPACE = 1.5
 
 cell = Cell("outbuf")
-devices = read_subckt("outbuf")
+devices = cell.devices
 
 
 def sizes(name):

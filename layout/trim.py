@@ -4,7 +4,7 @@ import re
 
 import klayout.db as db
 
-from kit import Cell, metres, read_subckt, snap
+from kit import Cell, metres, snap
 
 # stripe pitch at which the pSD and SalBlock of neighbouring rppd stripes merge
 PITCH = 0.86
@@ -72,7 +72,7 @@ def via(bottom, top, x, y, columns=1):
 
 
 # read the bank from the schematic
-devices = read_subckt("trim")
+devices = cell.devices
 bits = sorted(int(name[2:]) for name in devices if re.fullmatch(r"XM\d+", name))
 units = {(side, bit): sorted(name for name in devices if re.fullmatch(rf"XC{side}{bit}_\d+", name))
          for side in "ab" for bit in bits}
