@@ -12,7 +12,7 @@ CORNER ?= typical
 BENCHES := ac p1db model power sinks vce stability
 DRAWN := bias infol apcore trim outbuf
 
-.PHONY: setup channel test signoff pending plots datasheet layout optimize optimize-schematic crossings pulses switch $(BENCHES)
+.PHONY: setup channel test signoff pending plots datasheet layout optimize-schematic crossings pulses switch $(BENCHES)
 
 setup: $(VENV)/.installed
 
@@ -50,18 +50,21 @@ datasheet: setup
 $(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --out build/bench_$@_$(CORNER)
 
-# drawn cells, written to build/gds by their klayout.db scripts
-layout: $(DRAWN:%=build/gds/%.gds)
+# drawn cells, written to build/gds by their klayout.db scripts, and the
+# macro that places them, with its LEF abstract
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/anotau.gds build/lef/anotau.lef
 
 build/gds/%.gds: layout/%.py layout/kit.py circuit/%.spice
 	$(PYTHON_EXE) layout/$*.py
 
+build/gds/anotau.gds: layout/anotau.py layout/kit.py circuit/anotau.spice $(DRAWN:%=build/gds/%.gds)
+	$(PYTHON_EXE) layout/anotau.py
+
+build/lef/anotau.lef: layout/lef.py build/gds/anotau.gds
+	$(PYTHON_EXE) layout/lef.py anotau
+
 # long runs outside CI, recorded in doc/optimization.rst, doc/crossings.rst, doc/pulses.rst and doc/switch.rst
 EVALUATIONS ?= 200
-STEP ?= 0.05
-
-optimize: setup layout
-	$(VENV)/bin/python scripts/optimize.py --bank --stiff --step $(STEP) --evaluations $(EVALUATIONS) --out build/optimize 2>&1 | tee build/optimize.log
 
 optimize-schematic: setup
 	$(VENV)/bin/python scripts/optimize.py --schematic --evaluations $(EVALUATIONS) --out build/optimize_schematic 2>&1 | tee build/optimize_schematic.log

@@ -1,6 +1,7 @@
 anotau supply power
 
 .include circuit/anotau.spice
+.include circuit/coil.spice
 .include benches/fixture.spice
 
 * supply ramp from 0, then 100 ns settled

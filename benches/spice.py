@@ -6,7 +6,8 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-SOURCES = [ROOT / "circuit" / "anotau.spice", ROOT / "benches" / "fixture.spice"]
+# the macro, drawn, comes with the sign-off netlist
+SOURCES = [ROOT / "benches" / "fixture.spice"]
 
 
 class SimulationError(RuntimeError):
@@ -22,7 +23,7 @@ def environment():
 
 
 def preamble(title, env, sources=None):
-    """Title and includes of a deck, the channel and fixture from the tree unless given."""
+    """Title and includes of a deck, the fixture from the tree unless other sources are given."""
     sources = sources or SOURCES
     lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
     lines += [f".include {path}" for path in sources]

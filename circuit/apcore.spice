@@ -17,8 +17,9 @@ XC2 emit vss cap_cmim w=1.54u l=1.54u
 * 47 ohm damps the tank and sets K near 0.5
 XR2 top out vss rppd w=8u l=1.185u
 * tank capacitor, with the bank at code 3 it sets f0 to 28 GHz
+* Re-centred for the drawn macro, whose lb lead and collector wiring add about 3 fF.
 * top plate on the collector, bottom plate on lb
-XC1 out lb cap_cmim w=3.285u l=3.285u
+XC1 out lb cap_cmim w=3.02u l=3.02u
 
 * rail decoupling, 8 pF damped by 12 ohm against the 1 nH feed
 XC3 vdd rail cap_cmim w=73u l=73u

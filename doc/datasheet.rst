@@ -107,7 +107,7 @@ The supply range is set by the npn13G2's breakdown (BVCEO of 1.4 V minimum). At 
 Performance
 -----------
 
-The tables below are generated from the sign-off run, and every figure is marked with what made it. "extracted" means bias, infol, apcore, trim and outbuf simulated from their extracted layouts (capacitance only, Magic), with the coil from its schematic in the bench fixture and the three estimated wire loads between the cells (5 fF on the follower's output, 5 fF on the collector net and 10 fF on the output pin), which the drawn macro will replace. "model" means the Verilog-A model of the section, fitted to that extracted core at the same corner. Every figure of the section is taken after the best trim code, the code whose f0 lies nearest 28 GHz, with a 0.5 ohm and 1 nH supply feed, a 50 ohm source and the load copy on the output. The corners are typical (tt, 1.5 V, 27 C), slow (ss, 1.35 V, 85 C, resistors, capacitors and HBTs at their worst case), slow_cold (slow at -20 C), fast (ff, 1.65 V, -20 C, best case), and two passive crossings, slow_fast_passives (slow transistors with best-case resistors and capacitors) and fast_slow_passives (the reverse).
+The tables below are generated from the sign-off run, and every figure is marked with what made it. "extracted" means the whole hard macro simulated from its extracted layout (capacitance only, Magic), the drawn wiring between its cells included, with the coil from its schematic in the bench fixture. "model" means the Verilog-A model of the section, fitted to that extracted macro at the same corner. Every figure of the section is taken after the best trim code, the code whose f0 lies nearest 28 GHz, with a 0.5 ohm and 1 nH supply feed, a 50 ohm source and the load copy on the output. The corners are typical (tt, 1.5 V, 27 C), slow (ss, 1.35 V, 85 C, resistors, capacitors and HBTs at their worst case), slow_cold (slow at -20 C), fast (ff, 1.65 V, -20 C, best case), and two passive crossings, slow_fast_passives (slow transistors with best-case resistors and capacitors) and fast_slow_passives (the reverse).
 
 .. include:: datasheet_tables.rst
 
@@ -115,7 +115,7 @@ Response
 ~~~~~~~~
 
 .. image:: datasheet_response.png
-   :alt: abs(T) and group delay at typical, slow and fast, extracted core
+   :alt: abs(T) and group delay at typical, slow and fast, extracted macro
 
 After the trim the group delay peaks between 26 and 27.5 GHz, a little below f0, because the section's Q is low and the bridge's zero and pole Q differ slightly. The slow corner has the lowest Q_D and the broadest peak. Among other causes, the coil's loss rises by 22 % from 27 to 85 C there.
 
@@ -123,16 +123,16 @@ Trim
 ~~~~
 
 .. image:: datasheet_trim.png
-   :alt: f0 against trim code at the six corners, extracted core
+   :alt: f0 against trim code at the six corners, extracted macro
 
 Compression and noise
 ~~~~~~~~~~~~~~~~~~~~~
 
 .. image:: datasheet_p1db.png
-   :alt: output against available input power at 28 GHz, slow corner, extracted core
+   :alt: output against available input power at 28 GHz, slow corner, extracted macro
 
 .. image:: datasheet_noise.png
-   :alt: output noise density at typical, extracted core
+   :alt: output noise density at typical, extracted macro
 
 Behavioural model
 -----------------
@@ -145,7 +145,7 @@ The Verilog-A model (``model/anotau.va``, module ``anotau_section``) describes o
     A(s) = (s^2 - s w0/Qz + w0^2) / (s^2 + s w0/Qp + w0^2)      Qz = Q_D + dq,  Qp = Q_D - dq
     D(s) = (1 - s tau0/2 + (s tau0)^2/12) / (1 + s tau0/2 + (s tau0)^2/12)
 
-A(s) is the bridge, with the split dq between zero and pole Q that the fit finds. wp is the roll-off pole of the followers and wiring. D(s) is a second-order Pade all-pass that carries the flat delay tau0 of the two followers and the coupling networks, about 6.5 ps at typical and 8 ps at slow. One roll-off pole adds at most 1/(2 w), 2.8 ps at 28 GHz, so the flat delay cannot be folded into wp or Q_D without distorting them. Over 20 to 36 GHz the Pade stage's delay is within 0.1 % of the exact tau0 at these values.
+A(s) is the bridge, with the split dq between zero and pole Q that the fit finds. wp is the roll-off pole of the followers and wiring. D(s) is a second-order Pade all-pass that carries the flat delay tau0 of the two followers and the coupling networks, about 7.3 ps at typical and 9.1 ps at slow. One roll-off pole adds at most 1/(2 w), 2.8 ps at 28 GHz, so the flat delay cannot be folded into wp or Q_D without distorting them. Over 20 to 36 GHz the Pade stage's delay is within 0.1 % of the exact tau0 at these values.
 
 Every state is an internal node written with ``ddt``, and the output is an ideal voltage source. Its input draws no current, so sections cascade by connecting one instance's output to the next one's input. The model holds from 20 to 36 GHz. Note that it passes DC with gain K, where the macro is AC-coupled, and that it has no noise, compression or supply dependence.
 
@@ -190,14 +190,80 @@ Compile it with OpenVAF and load it before the analysis, as the model bench does
 The model bench (``signoff sim signoff/anotau.toml model --corner CORNER``) runs the transistor trim search at the corner, fits K, f0, Q_D, dq, fp and tau0 at the best code, simulates the compiled model in .ac with those values and compares the group-delay peaks over 20 to 36 GHz. The model's own f0 and Q_D come from a fit of its response, and stand in rows of their own, so a slip in the circuit that moves the section also moves a figure of the model. The model bench's figures at each corner are in the tables above.
 
 .. image:: datasheet_model.png
-   :alt: group delay of the Verilog-A model against the extracted core at typical and slow
+   :alt: group delay of the Verilog-A model against the extracted macro at typical and slow
 
 The model also carries long records of frequency-coded pulses through one section and a cascade of four (``make pulses``, outside CI). In the run of 2026-12-21 at typical, made before infol and bias were drawn, 2000 Gaussian tone bursts with carriers from 20 to 36 GHz arrived within 0.54 ps of the model's group delay at their carrier through one section, and within 2.1 ps through four. The 24 GHz pulses arrived 8.1 ps after the 32 GHz pulses through one section and 31.9 ps after them through four. Five pulses through the extracted transistors at typical arrived within 0.34 ps of the model's pulses from 20 to 32 GHz and 0.81 ps later at 36 GHz, where the fitted model's group delay lies 0.8 ps below the transistors'. The pulse record (doc/pulses.rst) gives the settings and every figure.
 
 Layout
 ------
 
-The five active cells are drawn by short klayout.db scripts from the kit's PCells, and each passes DRC and LVS in its own sign-off configuration. The coil connects to the la and lb pads on TopMetal2 at apcore's edge. The hard macro that joins the five cells is not drawn yet.
+The macro is 180.68 by 167.49 um (30262 um2). One klayout.db script places the five drawn cells as instances and joins them with straight metal, and the macro passes DRC, LVS against circuit/anotau.spice and the lef check of its abstract in its own sign-off configuration (``signoff run signoff/macro.toml`` of 2026-12-21, SIGNOFF PASS). Each cell also passes DRC and LVS in its own configuration. ``make layout`` writes the GDS to build/gds/anotau.gds and the LEF to build/lef/anotau.lef.
+
+.. image:: layout_anotau.png
+   :alt: anotau hard macro, leaves as named frames, with the macro's wiring and pins
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 24 26 24
+
+   * - Pin
+     - Edge
+     - Metal
+     - Place (um from the lower left corner)
+     - DC level at typical
+   * - in
+     - left
+     - TopMetal2, 2 um wide
+     - y = 154.56
+     - none inside the macro, AC-coupled
+   * - out
+     - right
+     - TopMetal2, 2 um wide
+     - y = 154.56, level with in
+     - 0.59 V
+   * - la
+     - top
+     - TopMetal2, 4 um pad
+     - x = 83.06
+     - 1.15 V, Q1's base
+   * - lb
+     - top
+     - TopMetal2, 4 um pad
+     - x = 99.06
+     - 1.15 V through the coil
+   * - iref
+     - top
+     - Metal3, 0.4 um
+     - x = 1.60
+     - 0.38 V
+   * - trim2, trim1, trim0
+     - top
+     - Metal3, 0.4 um
+     - x = 61.06, 69.06, 77.06
+     - static logic, 0 V when open
+   * - vdd
+     - bottom
+     - TopMetal1 rail, 6 um, the whole width
+     - y = 0 to 6
+     - 1.35 to 1.65 V
+   * - vss
+     - bottom
+     - TopMetal1 rail, 6 um, the whole width
+     - y = 7.64 to 13.64
+     - 0 V
+
+Integrating the macro
+~~~~~~~~~~~~~~~~~~~~~
+
+Place the coil outside the macro and land its two ends on the la and lb pads at the top edge, 16 um apart. The figures assume 30 um of TopMetal2 lead from each pad to the coil, 3 fF each, which the benches add in their fixture. A longer lead lowers f0 by about 0.3 GHz a femtofarad on lb, which the trim takes up within its spare codes.
+
+Two macros placed side by side join out to in by abutment, because both pins lie on TopMetal2 at the same height. Nothing else meets the left and right edges, and the pads, iref and the trim pins all leave from the top edge.
+
+The rails run along the whole bottom edge, and their pins cover their whole length. Tie vss to your ground grid along the rail, as the vss drop figures assume. Inside the macro every cell's vss and the substrate are one net. Qr returns to the input follower's sink strap on a line of its own, so the follower sinks' current mirrors see 0.52 mV (input) and 0.13 mV (output) of vss drop against the reference, by the hand figure in layout/anotau.py.
+
+The xschem symbol circuit/anotau.sym has the subcircuit's pins in their order. It has no schematic of its own, so xschem writes an empty ``.subckt anotau`` beside the instance. Delete it from your netlist and include circuit/anotau.spice with the leaves' files.
+
+The drawn cells:
 
 .. list-table::
    :header-rows: 0
@@ -228,16 +294,16 @@ The SiGe original (A Millimeter-Wave Second-Order All-Pass Delay Network in BiCM
      - Effect on the figures
    * - Supply 1.35 to 1.65 V, set by breakdown
      - The npn13G2's BVCEO is 1.4 V minimum, and every HBT's Vce must stay under 1.5 V at 1.65 V with a signal present. Each stage is AC-coupled with its own base bias, so no two Vbe stack on the low rail.
-     - Vce is at most 1.32 V at 1.65 V. The followers and the separate biasing add current, so the supply power is 14.6 mW at typical, against 9.3 mW for the original (its Table I). The low rail limits Q1's swing, but the input P1dB is still -5.4 dBm at slow.
+     - Vce is at most 1.32 V at 1.65 V. The followers and the separate biasing add current, so the supply power is 14.6 mW at typical, against 9.3 mW for the original (its Table I). The low rail limits Q1's swing, but the input P1dB is still -5.8 dBm at slow.
    * - Lumped coils outside the drawn core
      - The original's tank inductors are transmission lines over deep trench, modelled from its kit's PCells (its Section II). Here the coil is a lumped 641 pH element with a Q of 8 at 28 GHz and pads on TopMetal2 at the core's edge, so the core can be drawn and extracted without an electromagnetic model.
-     - The coil's loss is part of the tank, so Q_D is lower than the original's 3.6: 1.83 at typical and 1.40 at slow. The coil is not extracted. A coil that differs from 641 pH moves f0 by half its relative error, which the trim can take only within what the corners leave of its range.
+     - The coil's loss is part of the tank, so Q_D is lower than the original's 3.6: 1.97 at typical and 1.62 at slow. The coil is not extracted. A coil that differs from 641 pH moves f0 by half its relative error, which the trim can take only within what the corners leave of its range.
    * - A 3-bit trim bank across the tank
-     - rppd spreads by plus or minus 10 % and MIM by plus or minus 10 % between corners. The original measured its f0 6.23 GHz away from simulation, blamed on resistor tolerance and unmodelled parasitics (its Section III). Here the untrimmed f0 spreads from 27.0 to 29.5 GHz over the corners.
-     - With the best code f0 lies within 27.8 to 28.4 GHz at every corner. The bank adds about 10 ohm of tank loss and 18 fF of stray capacitance, which lower Q_D and which miss the bank's own budgets (see below).
+     - rppd spreads by plus or minus 10 % and MIM by plus or minus 10 % between corners. The original measured its f0 6.23 GHz away from simulation, blamed on resistor tolerance and unmodelled parasitics (its Section III). Here the untrimmed f0 spreads from 26.9 to 29.2 GHz over the corners.
+     - With the best code f0 lies within 27.7 to 28.2 GHz at every corner. The bank adds about 10 ohm of tank loss and 18 fF of stray capacitance, which lower Q_D and which miss the bank's own budgets (see below).
    * - Input and output followers
      - The section must drive the next section directly and be driven from a 50 ohm source.
-     - The followers add the flat delay tau0 of about 6.5 ps and a roll-off pole near 70 GHz, and the section's gain is K of about -0.27.
+     - The followers add the flat delay tau0 of about 7.3 ps and a roll-off pole near 68 GHz, and the section's gain is K of about -0.26.
 
 Application notes
 -----------------
@@ -255,12 +321,12 @@ Drive trim0 to trim2 from static 1.2 V logic. The benches drive each pin through
 Choosing the code
 ~~~~~~~~~~~~~~~~~
 
-Each code step lowers f0 by 0.4 to 0.75 GHz. Code 3 is the untrimmed setting. Measure the section's transfer from 20 to 36 GHz once per die, fit the all-pass to it as the ac bench does, and choose the code whose fitted f0 lies nearest 28 GHz. Note that the group-delay peak lies 0.8 to 2.1 GHz below f0 over the corners, so it cannot stand in for f0. The tables give f0 for every code at every corner. At every corner the best code lies between 1 and 6, so each end of the bank keeps a code to spare for mismatch and the coil's tolerance.
+Each code step lowers f0 by 0.38 to 0.75 GHz. Code 3 is the untrimmed setting. Measure the section's transfer from 20 to 36 GHz once per die, fit the all-pass to it as the ac bench does, and choose the code whose fitted f0 lies nearest 28 GHz. Note that the group-delay peak lies 0.7 to 1.9 GHz below f0 over the corners (on the ac bench's 0.25 GHz steps), so it cannot stand in for f0. The tables give f0 for every code at every corner. At every corner the best code lies between 1 and 5, so each end of the bank keeps a code to spare for mismatch and the coil's tolerance.
 
 Cascading sections
 ~~~~~~~~~~~~~~~~~~
 
-Connect one section's out to the next section's in. Each section loses about 11.5 dB (K near -0.27), so a cascade of four loses about 46 dB and needs gain between sections in a real front end. Note that the benches drive in from 50 ohm and load out with a follower copy. Driven from the previous section's follower, a section sees another source impedance, and this project has not simulated a cascade on transistors. Trim each section on its own, in place.
+Connect one section's out to the next section's in. Each section loses about 11.7 dB (K near -0.26), so a cascade of four loses about 47 dB and needs gain between sections in a real front end. Note that the benches drive in from 50 ohm and load out with a follower copy. Driven from the previous section's follower, a section sees another source impedance, and this project has not simulated a cascade on transistors. Trim each section on its own, in place.
 
 Host supply
 ~~~~~~~~~~~
@@ -270,4 +336,4 @@ The benches feed vdd through 0.5 ohm and 1 nH, as a bond wire and package would,
 Open items
 ----------
 
-The trim bank misses the architecture's budgets of 3 ohm of added tank loss at code 7 and 10 fF of stray capacitance at code 0 (9.9 ohm and 18.5 fF at typical, extracted). The sg13_lv_nmos switch's on-resistance and off capacitance set both figures against the tuning range the passive crossings need. Both rows stand unmet in the project's pending list, with three recorded attempts each. The stretch rows (dtau of 35 ps and ripple of 1.5 dB) are missed at the slow corner and at the passive crossings.
+The trim bank misses the architecture's budgets of 3 ohm of added tank loss at code 7 and 10 fF of stray capacitance at code 0 (9.9 ohm and 18.5 fF at typical, extracted cell). The sg13_lv_nmos switch's on-resistance and off capacitance set both figures against the tuning range the passive crossings need. Both rows stand unmet in the project's pending list, with their recorded attempts. The drawn macro adds 3.3 fF to lb and 6.5 fF to the collector net, against the plan's 2 and 5 fF, because the coil lead must cross the band that holds trim. C1 takes up the difference and every row is met, and the budget stands in the pending list. The stretch row on dtau (35 ps) is met at every corner. The stretch row on ripple (1.5 dB) is missed at slow (2.11 dB) and with slow transistors and fast passives (2.15 dB).

@@ -15,7 +15,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = "anotau"
-CELLS = ["bias", "infol", "apcore", "trim", "outbuf"]
+CELLS = ["macro", "bias", "infol", "apcore", "trim", "outbuf"]
+# the macro's own configuration judges the whole drawn macro, the others a cell alone
+WHOLE_MACRO = {CHANNEL, "macro"}
 CODES = range(8)
 UNTRIMMED = 3
 SIZE_FIGURES = {"area_um2", "width_um", "height_um"}
@@ -115,12 +117,12 @@ def rows_of(name):
             # mark what made the figure
             # The channel's netlist word in values.csv is not used, because signoff calls a run with
             # some cells drawn and some not "schematic".
-            if name != CHANNEL:
-                mark = "extracted"
+            if name not in WHOLE_MACRO:
+                mark = "extracted cell"
             elif source == "model":
-                mark = "model vs extracted" if quantity in MODEL_AGAINST_EXTRACTED else "model"
+                mark = "model vs extracted macro" if quantity in MODEL_AGAINST_EXTRACTED else "model"
             else:
-                mark = "extracted"
+                mark = "extracted macro"
             at = {key: value if isinstance(value, list) else [value] for key, value in sorted(entry.get("at", {}).items())}
             rows.append(Row(
                 config=name, origin=origin, name=entry["name"],
@@ -490,7 +492,7 @@ def model_table(signoff, corners, run):
         lines.append([corner, *cells])
         report(f"model at {corner}: tau0 {figures['tau0_ps']:.3g} ps")
     return (
-        list_table(f"Model parameters fitted to the extracted core at the best code, and the group-delay "
+        list_table(f"Model parameters fitted to the extracted macro at the best code, and the group-delay "
                    f"peaks over 20 to 36 GHz, from {run}",
                    [16, 6, 9, 9, 8, 8, 9, 9, 13, 13], ["Corner", *[title for _, title in MODEL_FIGURES]], lines)
         + "\n"
@@ -539,9 +541,10 @@ def main():
           "judged at one corner says so under Worst at. "
         + (f"A sampled row is the mean over {samples[0]} fixed-seed mismatch samples at each of its corners, "
            "given as the count of samples that pass. " if samples else "")
-        + "The drawn cells' own rows "
-          "are simulated on the extracted cell alone. A figure marked model vs extracted compares the model's "
-          "group-delay peak with the extracted core's at the same corner. Note that the sign-off tool's own "
+        + "Extracted macro means the whole hard macro simulated from its extracted layout, the drawn wiring "
+          "between its cells included. The drawn cells' own rows are simulated on the extracted cell alone. "
+          "A figure marked model vs extracted macro compares the model's "
+          "group-delay peak with the extracted macro's at the same corner. Note that the sign-off tool's own "
           "table labels the channel's runs schematic, because the coil, which stays outside the macro, is a schematic cell.\n\n"
         + trim_tables(trim, corners, run)
         + "\n"

@@ -138,3 +138,25 @@ A fourth attempt drew the switches in fingers and shortened the switch-node wiri
 Drawn input follower moved the slow corner's trim code
 ------------------------------------------------------
 With infol and bias drawn, the sign-off run of 2026-12-21 gave Q_D 1.40 and dtau 32.1 ps at slow, against 1.51 and 34.3 ps with both cells from their schematics, and the worst ripple rose from 1.75 to 1.94 dB. Drawing bias alone changed nothing (``signoff sim`` of the ac bench at slow with infol's layout key removed, outside CI). The extracted infol holds 10.5 fF from its output to vss, most of it the sinks' collector metal, which the schematic never had. A 10.5 fF capacitor on the schematic's output gave the same figures, while the 11.7 fF on the follower's base (Cin's bottom plate) did not move them. The added load raises f0 by about 0.27 GHz at every code at slow, so code 3 (28.38 GHz) lost to code 4 (27.82 GHz). Q_D at a given code moved by less than 0.5 %, so the loss in Q_D is the code change, and the ripple rose by about 0.3 dB at every code. Every row keeps its margin, so no change was made. A narrower collector bus (0.3 um above the bars instead of 1.1 um) took 2.1 fF off, but it would carry each sink's 2 mA in under 0.8 um of Metal1, and it was not kept.
+
+Drawn macro lowered f0
+----------------------
+With the hard macro drawn and the three inter-cell estimates gone, the ac bench at typical gave f0 27.21 GHz at code 3 on the first floorplan and 27.31 GHz on the second, against 28.04 GHz with the estimates, and the best code fell from 3 to 2 (``signoff sim signoff/anotau.toml ac --corner typical --samples 0``, 2026-12-21, whole macro extracted). At fast transistors with slow passives the untrimmed f0 had been 27.06 GHz with code 1, so the same shift would have taken the bank's last spare code there. The coil lead from apcore's lb pad to the macro's top edge and the collector's path to trim and outbuf add about 3 fF to the tank. C1 was cut from 3.285 to 3.02 um (about 2.6 fF less). Code 3 now gives 27.83 GHz at typical, and the best code spans 1 (fast transistors, slow passives) to 5 (slow transistors, fast passives). The slow corner's best code went back from 4 to 3, which raised its Q_D from 1.40 to 1.62 and its dtau from 32.1 to 36.8 ps.
+
+Tank wiring over the plan's budget
+----------------------------------
+The plan allows the macro 2 fF on lb beyond apcore's own pad and no more collector wiring than the 5 fF estimate it replaces. The extracted macro adds 3.3 fF to lb and 6.5 fF to the collector net, each taken as the macro's capacitance on the net less that of the leaves' own pieces (apcore's lb and out, trim's a and b, outbuf's in) in the sign-off netlist. On lb, 2.1 fF goes to vss, 0.46 fF to the collector (which counts in both budgets), 0.24 fF to the bank's switch nodes and the rest to la and other nets. On the collector, 3.6 fF goes to vss and 1.9 fF to Ctop's top plate, which the path must cross between C1 and the band above apcore.
+
+Two floorplans were drawn. In the first, trim sat unturned beside the lb lead and the collector rose 5.3 um from the lb pad and ran 50 um over the bank to outbuf; it added 3.9 fF to lb (1.6 fF of it to the collector) and 8.3 fF to the collector. The second, as built, turns trim so that its strips end just short of a collector riser 11 um from the lb pad, brings outbuf to that riser, and moves la's lead 16 um from lb's. Most of what is left on lb is the lead itself. The coil pads must meet the top edge, 33 um above apcore's pads, because trim (28 um tall) and outbuf sit in the band between, and a 2 um TopMetal2 line there carries about 64 aF/um to the substrate in the kit's extraction rules. So no lead across that band can meet 2 fF on its own. The extra capacitance is taken up by C1, every row is met, and the budget stands unmet in the pending list.
+
+vss drop strap on Ctop's plate
+------------------------------
+When outbuf moved from beside apcore to the band above it, its TopMetal1 vss drop, which had run down a free column, landed on Ctop's TopMetal1 plate. LVS failed with Ctop's top plate merged into vss (18 MIMs in the schematic, 17 in the layout). The drop now runs on TopMetal2, which crosses apcore without touching its plates.
+
+Q1's current through apcore's mirror sink
+-----------------------------------------
+apcore's vss pin sits at its mirror sink's emitter, and Ctop's bottom plate, where R1 returns Q1's current, reaches it over the 65 um Metal3 vss line (about 7 ohm). Tied at the pin alone, the macro would carry Q1's 2.6 mA past the sink's emitter and, by the hand figure, lift it about 2.5 mV above Qr's emitter, so the core's mirror would run about 10 % low in silicon. The extraction holds no resistance, so no bench could see it. The macro now returns Q1's current from Ctop's bottom plate beside R1 through 48 Via4 cuts and a Metal4 plate under C3 (about 0.6 ohm), and the Metal3 line carries only a few percent of it. The hand figure puts the mirror sink's emitter 0.90 mV below Qr's (layout/anotau.py).
+
+Trim pin shorted to the bank's vss
+----------------------------------
+Spreading the trim pins 8 um apart for the LEF first crossed trim2's Metal3 jog over the via that ties the bank's vss bar to apcore, and LVS reported vss and trim2 shorted. The jogs now run above the bar and the tie stands clear of them.

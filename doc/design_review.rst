@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading and hand calculation only. A second reading of the plan and the specification added the cases DR12 to DR14, a review of the first landing DR15 to DR18, a review of the revised plan DR19 to DR23, and a review of the second landing and the hard-macro plan DR24 to DR30. The table gives each failing case, its severity, the fix as built and the run or test that now covers it. "Sign-off run" means ``signoff run signoff/anotau.toml``, which CI runs on every landing. It now simulates bias, infol, apcore, trim and outbuf from their extracted layouts and the coil from its schematic in the bench fixture, with the channel's three estimated wire loads between the cells. The hard macro is not drawn yet, so rows that need it are marked not built yet.
+The architecture was reviewed before any design work, by reading and hand calculation only. A second reading of the plan and the specification added the cases DR12 to DR14, a review of the first landing DR15 to DR18, a review of the revised plan DR19 to DR23, and a review of the second landing and the hard-macro plan DR24 to DR30. The table gives each failing case, its severity, the fix as built and the run or test that now covers it. "Sign-off run" means ``signoff run signoff/anotau.toml``, which CI runs on every landing. It now simulates the whole hard macro from its extracted layout, inter-cell wiring included, and the coil from its schematic in the bench fixture. "Macro run" means ``signoff run signoff/macro.toml``, the macro's own configuration (DRC, LVS and LEF of the macro and its five leaves, its outline and its supply power).
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ The architecture was reviewed before any design work, by reading and hand calcul
    * - DR9
      - minor
      - A trim gate on the wrong pin still reaches within 2 LSB of 28 GHz, so it could not fail the f0 row.
-     - The trim-step rows are in place. The planted trim fault swaps trim0 and trim1 at the channel level, which stays schematic, so one code step raises f0.
-     - faults check of the sign-off run, trim_pins_swapped.patch against row trim_step_min.
+     - The trim-step rows are in place. The planted trim fault swaps trim0 and trim1 in the macro's schematic. While the macro was schematic it failed trim_step_min. Now that the macro is drawn, its schematic feeds LVS, and the slip fails the macro's LVS (see DR24).
+     - faults check of the macro run, trim_pins_swapped.patch against LVS.
    * - DR10
      - minor
      - The followers and sinks were given too little of the noise budget.
@@ -96,7 +96,7 @@ The architecture was reviewed before any design work, by reading and hand calcul
      - minor
      - Once apcore is drawn, a slip planted in circuit/apcore.spice only changes the LVS reference, not the netlist that is simulated.
      - Slips in drawn cells are planted in their layout scripts. The C1 slip draws C1's bottom plate onto vss instead of lb in layout/apcore.py, and the trim-pin slip swaps trim0 and trim1 in circuit/anotau.spice, which stays schematic. The old patch of apcore's schematic is gone.
-     - faults check of ``signoff run signoff/apcore.toml`` (apcore_c1_plate.patch fails LVS) and of the sign-off run (trim_pins_swapped.patch fails trim_step_min at all six corners, -0.65 to -0.74 GHz).
+     - faults check of ``signoff run signoff/apcore.toml`` (apcore_c1_plate.patch fails LVS) and of the macro run (trim_pins_swapped.patch fails the macro's LVS).
    * - DR18
      - serious
      - At the passive crossings the landed bank needed its end codes for 28 GHz, with no step to spare before any layout capacitance, and the fit error at the fast-transistor crossing was 0.21 dB.
@@ -130,35 +130,35 @@ The architecture was reviewed before any design work, by reading and hand calcul
    * - DR24
      - serious
      - Moving the trim-pin slip into the macro's layout script would leave one circuit fault and two layout faults, where the specification asks for two in circuits and one in layout, and the apcore plate fault is caught by LVS, which the channel's models configuration does not run.
-     - The trim-pin slip stays a patch of circuit/anotau.spice (tests/faults/trim_pins_swapped.patch), which follows the file's new ports. The coil slip and the apcore plate slip stay as they are. Moving the trim-pin fault's entry to the macro's own configuration, where the macro's LVS catches it, is not built yet, because the macro is not drawn.
-     - faults check of the sign-off run: the trim-pin slip fails trim_step_min. The LVS half is in signoff/pending (macro-trim-pin-fault).
+     - The trim-pin slip stays a patch of circuit/anotau.spice (tests/faults/trim_pins_swapped.patch). The macro's schematic now feeds its LVS, so the fault's entry sits in signoff/macro.toml with fails = "lvs". The coil slip (model f0, signoff/anotau.toml) and the apcore plate slip (LVS, signoff/apcore.toml) stay, so there are two circuit faults and one layout fault.
+     - faults check of the macro run of 2026-12-21: the slip fails LVS as a mismatch of trim's bits 0 and 1 (sizes swapped), not as a crash. The coil fault fails model_f0 in the sign-off run, the plate fault apcore's LVS.
    * - DR25
      - serious
      - Listing the macro with a layout key would reach the plain decks only, while the command benches kept including the schematic channel, and deleting the inter-cell estimates in the same step as the coil move would break the check that the figures are unchanged.
-     - The coil and its two lead estimates moved to the bench fixture first, circuit/anotau.spice gained the ports la and lb, and Cw_drive, Cw_core and Cw_out stay. The ac bench at typical gave the same f0, Q_D, dtau and ripple before and after the move (design notes, Coil moved out of the channel netlist). The second half (the macro in every command bench's cell list, the estimates deleted) is not built yet.
-     - ``signoff sim signoff/anotau.toml ac --corner typical`` before and after the move, 2026-12-21. The second half is in signoff/pending (macro).
+     - The coil move was checked first (design notes, Coil moved out of the channel netlist). With the macro drawn, anotau is listed with its layout key in signoff/anotau.toml and in the cell list of every command bench (ac, p1db, model, sinks), the command benches include only the fixture beside the sign-off netlist, and Cw_drive, Cw_core and Cw_out are gone from circuit/anotau.spice, which LVS now reads. Runs with ``--schematic`` carry no inter-cell estimate.
+     - The ac, p1db and model logs of the sign-off run of 2026-12-21 include a netlist that holds "anotau, extracted by Magic", and every row of the sign-off run is met on it.
    * - DR26
      - serious
      - benches/power.sp probed devices inside infol, outbuf and bias, which drawing renumbers, so the locked power row would stop with an ngspice error, and the optimizer read the sink current from the same probes.
-     - The power deck reads the supply current and the iref pin only. The sink rows moved to the sinks bench (benches/sinks.py), which finds every npn13G2 with its collector on the follower's output and its emitter on vss in the netlist it simulates (anotau/netlist.py, tested in tests/test_netlist.py) and fails with the net's name when none is found. The optimizer finds the input sinks the same way. With infol and bias drawn the bench finds the extracted sinks (x8 and x9 in infol).
-     - power row at typical and the rows infol_sink_vce and outbuf_sink_vce at every corner of the sign-off run.
+     - The power deck reads the supply current and the iref pin only. The sink rows moved to the sinks bench (benches/sinks.py), which finds every npn13G2 with its collector on the follower's output and its emitter on vss in the netlist it simulates (anotau/netlist.py, tested in tests/test_netlist.py) and fails with the net's name when none is found. In the whole extracted macro it finds both groups of sinks. The optimizer stops unless it runs on the schematic (doc/optimization.rst).
+     - power row and the rows infol_sink_vce and outbuf_sink_vce at every corner of the sign-off run, and the macro's power row at 1.5 V in the macro run.
    * - DR27
      - serious
      - A 50 um TopMetal2 route from apcore's pads to a pad on the macro's top edge, over a TopMetal1 rail, adds 3.5 to 9 fF on lb and takes the bank's spare code at fast_slow_passives.
-     - Not built yet: the macro's floorplan and its tank wiring budget come with the drawn macro. The project row best_code (best trim code 1 to 6 at every corner) is in place now.
-     - row best_code at every corner of the sign-off run. The wiring budget is in signoff/pending (macro).
+     - apcore is placed turned over its diagonal, so its pad column faces the top edge, and no rail runs under the pads. The macro adds 3.3 fF to lb and 6.5 fF to the collector net in the extraction, over the plan's 2 and 5 fF, because the lead must cross the band that holds trim (design notes, Tank wiring over the plan's budget). f0 fell by 0.7 GHz, and C1 was re-centred from 3.285 to 3.02 um. The row best_code holds codes 1 to 6.
+     - row best_code at every corner of the sign-off run (1 at fast transistors with slow passives to 5 at slow transistors with fast passives), the stiff-rail fit error rows. The wiring budget stands in signoff/pending (macro-tank-wiring).
    * - DR28
      - serious
      - One work item held about fifteen deliverables, and the trim redraw would have moved f0 inside the step that compares figures across the coil move.
-     - The work is split in two. This revision holds infol and bias drawn, the power-deck split, the coil move and the trim bank's budgets. The coil move was checked before any cell changed, and the trim bank's fourth attempt was not landed. The macro, its configuration, LEF, symbol and fault move come next.
-     - the sign-off runs of this revision. The rest is in signoff/pending (macro, macro-trim-pin-fault).
+     - The work was split in two. The first step drew infol and bias, split the power deck, moved the coil and settled the trim bank's budgets. The second drew the macro with its configuration, LEF, xschem symbol and the fault's move.
+     - the sign-off runs of each step.
    * - DR29
      - minor
      - A vss-drop figure from sheet resistance alone misses the via cuts, where 4 mA through one Via1 cut drops 36 mV.
-     - infol's sink emitters return through arrays of 135 cuts on each of Via2 to Via4 and 44 TopVia1 cuts, 0.33 ohm or 0.65 mV for each sink at 2 mA, and Qr's emitter through 12 Via1 cuts and a Metal2 strap, 0.94 ohm or 0.19 mV at 0.2 mA. Both figures are in the scripts' comments. The drop from each sink to Qr's emitter across the macro is not built yet.
-     - hand figures in layout/infol.py and layout/bias.py. The macro's figure is in signoff/pending (macro).
+     - Every emitter return in the macro uses via arrays, and Qr returns on its own TopMetal2 line to the top of the input follower's strap, so the strap's drop is common to Qr and the input sinks. The hand figure, cuts counted, gives 0.52 mV from an input sink's emitter to Qr's and 0.13 mV from an output sink's, and puts the core's mirror sink 0.90 mV below Qr's.
+     - hand figures in layout/anotau.py, layout/infol.py and layout/bias.py.
    * - DR30
      - minor
      - The macro's GDS did not depend on the leaf GDS in the Makefile, the LEF must exist before signoff's lef group runs, and a coil listed in the macro's configuration fails for want of a layout.
-     - Not built yet, with the macro.
-     - signoff/pending (macro).
+     - The Makefile's macro rule depends on the five leaf GDS files and its LEF rule on the macro's GDS, and ``make layout`` builds both. The coil is not listed in signoff/macro.toml, and the power deck includes circuit/coil.spice itself.
+     - ``make layout`` from a clean tree in CI, then the lef group of the macro run.

@@ -7,6 +7,8 @@ The search aims at a target, not at the largest delay. Its cost is, in this orde
 
 The script prints the start and end values and each corner's figures, and it never writes the SPICE files. The end values are entered in ``circuit/`` by hand, with a comment that names the run.
 
+The optimizer is not run on the drawn macro. Its extraction is flat, so the leaf values that the search edits would not reach the netlist it simulates, and the script stops with a message unless you give ``--schematic``. The ``make optimize`` target that ran the extracted search (runs 3 and 5) is gone, and the records below stand as they were made. A run with ``--schematic`` (``make optimize-schematic``) now simulates the macro's schematic, which carries no inter-cell wiring at all: the three wire estimates that runs 1 and 2 saw are gone from ``circuit/anotau.spice``, and the drawn macro's wiring exists only in its extraction. After the records were made, C1 was cut from 3.285 to 3.02 um to re-centre f0 on the drawn macro (design notes, Drawn macro lowered f0).
+
 Runs
 ----
 

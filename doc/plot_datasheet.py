@@ -222,7 +222,7 @@ def plot_model(run, out):
         folder = run.folder("model", corner)
         code = run.best_code("model", corner)
         error = run.figure("model", corner, "gd_peak_error_pct")
-        for name, label, style in ((f"t_{code}.txt", "extracted core", "-"), ("t_model.txt", "Verilog-A model", "--")):
+        for name, label, style in ((f"t_{code}.txt", "extracted macro", "-"), ("t_model.txt", "Verilog-A model", "--")):
             f, t = read_wrdata(folder / name)
             axis.plot(f / 1e9, group_delay(f, t) * 1e12, style, label=label)
         shade_band(axis)
@@ -231,7 +231,7 @@ def plot_model(run, out):
         report(f"model at {corner}, code {code}")
     axes[0].set_ylabel("group delay (ps)")
     axes[0].legend(fontsize=8)
-    figure.suptitle("Verilog-A model against extracted core, 1 nH feed", fontsize=10)
+    figure.suptitle("Verilog-A model against the extracted macro, 1 nH feed", fontsize=10)
     save(figure, run, out / "datasheet_model.png")
 
 

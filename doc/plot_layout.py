@@ -21,7 +21,12 @@ def plot(cell):
     view.set_config("text-visible", "true")
     view.load_layout(str(gds), True)
     view.load_layer_props(str(PROPERTIES))
-    view.max_hier()
+    if cell == "anotau":
+        # show the leaves as named frames, so the macro's own wiring and pins read clearly
+        view.set_config("cell-box-text-font", "4")
+        view.max_hier_levels = 1
+    else:
+        view.max_hier()
     view.zoom_fit()
 
     # keep the aspect of the cell
@@ -33,5 +38,5 @@ def plot(cell):
 
 
 if __name__ == "__main__":
-    for name in sys.argv[1:] or ["bias", "infol", "apcore", "trim", "outbuf"]:
+    for name in sys.argv[1:] or ["bias", "infol", "apcore", "trim", "outbuf", "anotau"]:
         plot(name)

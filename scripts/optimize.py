@@ -187,8 +187,7 @@ def light_deck(env, stiff):
     snapshot = pathlib.Path(env["SNAPSHOT"])
 
     # find the input follower's sinks by their nets, as extraction renames them
-    channel = "\n".join(pathlib.Path(path).read_text()
-                        for path in (env["SIGNOFF_NETLIST"], snapshot / "anotau.spice"))
+    channel = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
     currents = [device.probe("xdut", "ic") for device in sinks(hbts(channel), "drive")]
     control = ["set num_threads=1", "op", "let isink = " + " + ".join(currents),
                "print isink", "destroy all"]
@@ -203,7 +202,7 @@ def light_deck(env, stiff):
         for code in ac.CODES:
             control += ac.code_block("1p", "_stiff", code, False)
     preamble = spice.preamble("anotau optimizer trim search", env,
-                              [snapshot / "anotau.spice", snapshot / "fixture.spice"])
+                              [snapshot / "fixture.spice"])
     return (preamble
             + ".param bit0=1 bit1=1 bit2=0\nVsup vsup 0 {vdd}\nVsrc src 0 dc 0 ac 1\n"
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
@@ -301,13 +300,17 @@ def main():
     parser.add_argument("--step", type=float, default=0.08, help="first simplex step, as a ratio")
     parser.add_argument("--stiff", action="store_true", help="hold ripple and fit error on a stiff rail too")
     arguments = parser.parse_args()
+    # The drawn macro extracts flat, so the leaf values that the search edits would
+    # not reach its netlist.
+    if not arguments.schematic:
+        sys.exit("optimize: the channel is the drawn macro, extracted flat; run with --schematic")
     out = (ROOT / arguments.out).resolve()
     workers = min(arguments.workers, 8)
 
     # copy the channel and fixture before anything runs
     snapshot = out / "snapshot"
     snapshot.mkdir(parents=True, exist_ok=True)
-    for path in (ROOT / "circuit" / "anotau.spice", ROOT / "benches" / "fixture.spice"):
+    for path in (ROOT / "benches" / "fixture.spice",):
         (snapshot / path.name).write_text(path.read_text())
 
     folders = start_runs(out, arguments.schematic)
