@@ -1,6 +1,6 @@
 # anotau
 
-anotau is a 28 GHz second-order all-pass delay section in IHP SG13G2, built as a hard macro for the frequency-to-time stages of a mm-wave front end. Its core is the Rubin-Even single-transistor all-pass network, as used in the SiGe original (A Millimeter-Wave Second-Order All-Pass Delay Network in BiCMOS, Section II): one npn13G2 whose base and collector are bridged by a series LC tank, with emitter degeneration R1 and gain capacitor C2, collector load R2 and rail decoupling C3. A 3-bit MIM bank across the tank capacitor trims f0. The coil is a lumped element outside the macro, on its la and lb pads, and the benches place it in their fixture with 3 fF of lead on each pad. The macro is drawn whole: one klayout.db script places the five drawn cells and joins them, and every row below is judged on the extraction of that one layout. Emitter followers buffer the input and the output, and every stage is AC-coupled with its own base bias, so no two signal Vbe stack.
+anotau is a 28 GHz second-order all-pass delay section in IHP SG13G2, built as a hard macro for the frequency-to-time stages of a mm-wave front end. Its core is the Rubin-Even single-transistor all-pass network, as used in the SiGe original (A Millimeter-Wave Second-Order All-Pass Delay Network in BiCMOS, Section II): one npn13G2 whose base and collector are bridged by a series LC tank, with emitter degeneration R1 and gain capacitor C2, collector load R2 and rail decoupling C3. A 3-bit MIM bank across the tank capacitor trims f0. The coil is a lumped element outside the macro, on its la and lb pads, and the benches place it in their fixture with 3 fF of lead on each pad. The macro is drawn whole. One klayout.db script places the five drawn cells and joins them, and every row below is judged on the extraction of that one layout. Emitter followers buffer the input and the output, and every stage is AC-coupled with its own base bias, so no two signal Vbe stack.
 
 ```
                  vdd (1.35 to 1.65 V)
