@@ -17,7 +17,7 @@ PAD = 4.0
 
 macro = kit.Cell("anotau")
 layout = macro.layout
-metal, via = macro.metal, macro.via
+metal, via, cuts = macro.metal, macro.via, macro.cuts
 
 
 class Leaf:
@@ -57,20 +57,6 @@ class Leaf:
         raise ValueError(f"{self.name} has no {name} label on {layer}")
 
 
-def cuts(layer, box, width, pitch, rows=None):
-    """An array of square cuts centred in a box; return the count."""
-    columns = int((box.width() - width) / pitch + 1e-6) + 1
-    fit = int((box.height() - width) / pitch + 1e-6) + 1
-    rows = min(rows, fit) if rows else fit
-    x0 = snap(box.center().x - ((columns - 1) * pitch + width) / 2)
-    y0 = snap(box.center().y - ((rows - 1) * pitch + width) / 2)
-    for row in range(rows):
-        for column in range(columns):
-            x, y = x0 + round(column * pitch, 3), y0 + round(row * pitch, 3)
-            macro.box(layer, x, y, x + width, y + width)
-    return columns * rows
-
-
 def rect(layer, box):
     metal(layer, box.left, box.bottom, box.right, box.top)
 
@@ -101,10 +87,9 @@ def stack(box, bottom, top):
 
 
 def pad_vias(box):
-    """TopVia2 cuts in a box of TopMetal1 under TopMetal2, both drawn; return the count."""
-    rect("TopMetal1", box)
+    """TopVia2 cuts in a box of TopMetal1 under TopMetal2, the latter at least 2 um wide; return the count."""
     rect("TopMetal2", grow(box, max(0.0, (2.0 - box.width()) / 2), max(0.0, (2.0 - box.height()) / 2)))
-    return cuts("TopVia2", grow(box, -0.5), PAD_CUT, PAD_PITCH)
+    return stack(box, "TopMetal1", "TopMetal2")[0]
 
 
 # place the cells
@@ -120,7 +105,9 @@ apcore = Leaf("apcore", 90, True, infol.box.right + 3.5, core_bottom)
 band = apcore.box.top + 1.6
 # The core net rises 11 um right of the lb pad, so that it couples little to lb,
 # and trim is turned so that its strips end just short of that riser.
-lb_x = apcore.at(114.34, 44.78, 118.2, 48.64).center().x
+la_pad = apcore.at(114.34, 38.82, 118.2, 42.68)
+lb_pad = apcore.at(114.34, 44.78, 118.2, 48.64)
+lb_x = lb_pad.center().x
 riser = lb_x + 11.0
 trim = Leaf("trim", 180, False, riser - 45.22, band)
 outbuf = Leaf("outbuf", 180, False, trim.box.right + 1.5, band)
@@ -157,11 +144,9 @@ metal("TopMetal2", drive_drop.x - 1.0, drive_drop.y - 1.0, drive_x + 1.0, drive_
 metal("TopMetal2", drive_x - 1.0, cc1.top - 3.0, drive_x + 1.0, drive_drop.y + 1.0)
 pad_vias(db.DBox(drive_x - 1.0, cc1.top - 3.0, drive_x + 1.0, cc1.top - 1.0))
 
-# carry la and lb to pads on the top edge, 10 um apart
+# carry la and lb to pads on the top edge, 16 um apart
 # lb keeps the width of the kit's minimum TopMetal2 line, so that it adds little
 # tank capacitance. It crosses trim's a strip and lands on it there.
-la_pad = apcore.at(114.34, 38.82, 118.2, 42.68)
-lb_pad = apcore.at(114.34, 44.78, 118.2, 48.64)
 la_x = lb_x - 16.0
 metal("TopMetal2", la_x - PAD / 2, la_pad.bottom, la_pad.right, la_pad.top)
 metal("TopMetal2", la_x - PAD / 2, la_pad.bottom, la_x + PAD / 2, height)
@@ -220,9 +205,9 @@ wire("Metal4", apcore_vt, db.DPoint(apcore_vt.x, above_core))
 wire("Metal4", db.DPoint(apcore_vt.x, above_core), db.DPoint(outbuf_vt.x, above_core))
 wire("Metal4", db.DPoint(outbuf_vt.x, above_core), outbuf_vt)
 
-# bring the trim pins and iref to the top edge on Metal3, 2 um apart or more
-# fan the trim pins out to 8 um apart, the jogs above trim's vss bar and each
-# above the last one's vertical
+# bring the trim pins and iref to the top edge on Metal3
+# The trim pins fan out to 8 um apart, the jogs above trim's vss bar and each
+# above the last one's vertical.
 for name, (x, y), pin_x, jog in (("trim0", (34.61, -14.865), la_x - 6.0, height - 2.2),
                                  ("trim1", (37.2, -15.465), la_x - 14.0, height - 1.4),
                                  ("trim2", (41.0, -16.065), la_x - 22.0, height - 3.0)):

@@ -61,15 +61,7 @@ def npn_variant(name):
 def cuts(layer, left, bottom, right, top, width, pitch):
     """An array of square cuts centred in a box, at most three rows; return the count."""
     # a fourth row would need the wider array spacing (V2.b1)
-    columns = int((right - left - width) / pitch) + 1
-    rows = min(3, int((top - bottom - width) / pitch) + 1)
-    x0 = (left + right - (columns - 1) * pitch - width) / 2
-    y0 = (bottom + top - (rows - 1) * pitch - width) / 2
-    for row in range(rows):
-        for column in range(columns):
-            x, y = snap(x0 + column * pitch), snap(y0 + row * pitch)
-            cell.box(layer, x, y, x + width, y + width)
-    return columns * rows
+    return cell.cuts(layer, kit.db.DBox(left, bottom, right, top), width, pitch, rows=3)
 
 
 # place the MIMs in a row, Ccol tallest at the right

@@ -126,6 +126,19 @@ class Cell:
         """A via stack of the kit centred on (x, y)."""
         return self.place("via_stack", {"b_layer": bottom, "t_layer": top, **counts}, snap(x), snap(y))
 
+    def cuts(self, layer, box, width, pitch, rows=None):
+        """An array of square cuts centred in a box, at most rows deep if given; return the count."""
+        columns = int((box.width() - width) / pitch + 1e-6) + 1
+        fit = int((box.height() - width) / pitch + 1e-6) + 1
+        rows = min(rows, fit) if rows else fit
+        x0 = snap(box.center().x - ((columns - 1) * pitch + width) / 2)
+        y0 = snap(box.center().y - ((rows - 1) * pitch + width) / 2)
+        for row in range(rows):
+            for column in range(columns):
+                x, y = x0 + round(column * pitch, 3), y0 + round(row * pitch, 3)
+                self.box(layer, x, y, x + width, y + width)
+        return columns * rows
+
     def label(self, layer, name, left, bottom, right, top):
         """Pin box and port text on a metal, in the top cell."""
         self.box(layer, left, bottom, right, top, PIN)

@@ -182,8 +182,8 @@ class Design:
 
 def light_deck(env, stiff):
     """Eight codes on the 1 nH feed, no noise, and the bridge current at each code."""
-    # the channel and fixture are the copies taken at the start, so an edit of the tree
-    # during a run cannot reach it
+    # the fixture is the copy taken at the start, so an edit of the tree during a run
+    # cannot reach it; the macro comes with the sign-off netlist
     snapshot = pathlib.Path(env["SNAPSHOT"])
 
     # find the input follower's sinks by their nets, as extraction renames them
@@ -307,11 +307,10 @@ def main():
     out = (ROOT / arguments.out).resolve()
     workers = min(arguments.workers, 8)
 
-    # copy the channel and fixture before anything runs
+    # copy the fixture before anything runs
     snapshot = out / "snapshot"
     snapshot.mkdir(parents=True, exist_ok=True)
-    for path in (ROOT / "benches" / "fixture.spice",):
-        (snapshot / path.name).write_text(path.read_text())
+    (snapshot / "fixture.spice").write_text((ROOT / "benches" / "fixture.spice").read_text())
 
     folders = start_runs(out, arguments.schematic)
     reference = folders["typical"]
