@@ -145,9 +145,9 @@ With the hard macro drawn and the three inter-cell estimates gone, the ac bench 
 
 Tank wiring over the plan's budget
 ----------------------------------
-The plan allows the macro 2 fF on lb beyond apcore's own pad and no more collector wiring than the 5 fF estimate it replaces. The extracted macro adds 3.3 fF to lb and 6.5 fF to the collector net, each taken as the macro's capacitance on the net less that of the leaves' own pieces (apcore's lb and out, trim's a and b, outbuf's in) in the sign-off netlist. On lb, 2.1 fF goes to vss, 0.46 fF to the collector (which counts in both budgets), 0.24 fF to the bank's switch nodes and the rest to la and other nets. On the collector, 3.6 fF goes to vss and 1.9 fF to Ctop's top plate, which the path must cross between C1 and the band above apcore.
+The plan allows the macro 2 fF on lb beyond apcore's own pad and no more collector wiring than the 5 fF estimate it replaces. The extracted macro adds 3.3 fF to lb and 6.5 fF to the collector net, each taken as the macro's capacitance on the net less that of the leaves' own pieces (apcore's lb and out, trim's a and b, outbuf's in) in the netlist of the ac bench at typical in the sign-off run of 2026-12-21 (extracted, whole macro). On lb, 2.1 fF goes to vss, 0.46 fF to the collector (which counts in both budgets), 0.24 fF to the bank's switch nodes and the rest to la and other nets. On the collector, 3.6 fF goes to vss and 1.9 fF to Ctop's top plate, which the path must cross between C1 and the band above apcore.
 
-Two floorplans were drawn. In the first, trim sat unturned beside the lb lead and the collector rose 5.3 um from the lb pad and ran 50 um over the bank to outbuf; it added 3.9 fF to lb (1.6 fF of it to the collector) and 8.3 fF to the collector. The second, as built, turns trim so that its strips end just short of a collector riser 11 um from the lb pad, brings outbuf to that riser, and moves la's lead 16 um from lb's. Most of what is left on lb is the lead itself. The coil pads must meet the top edge, 33 um above apcore's pads, because trim (28 um tall) and outbuf sit in the band between, and a 2 um TopMetal2 line there carries about 64 aF/um to the substrate in the kit's extraction rules. So no lead across that band can meet 2 fF on its own. The extra capacitance is taken up by C1, every row is met, and the budget stands unmet in the pending list.
+Two floorplans were drawn. In the first, trim sat unturned beside the lb lead and the collector rose 5.3 um from the lb pad and ran 50 um over the bank to outbuf; it added 3.9 fF to lb (1.6 fF of it to the collector) and 8.3 fF to the collector, in the netlist of ``signoff sim signoff/anotau.toml ac --corner typical --samples 0`` of 2026-12-21 (extracted, whole macro, before C1 was re-centred). The second, as built, turns trim so that its strips end just short of a collector riser 11 um from the lb pad, brings outbuf to that riser, and moves la's lead 16 um from lb's. Most of what is left on lb is the lead itself. The coil pads must meet the top edge, 33 um above apcore's pads, because trim (28 um tall) and outbuf sit in the band between, and a 2 um TopMetal2 line there carries about 64 aF/um to the substrate in the kit's extraction rules. So no lead across that band can meet 2 fF on its own. The extra capacitance is taken up by C1, every row is met, and the budget stands unmet in the pending list.
 
 vss drop strap on Ctop's plate
 ------------------------------
