@@ -160,3 +160,16 @@ apcore's vss pin sits at its mirror sink's emitter, and Ctop's bottom plate, whe
 Trim pin shorted to the bank's vss
 ----------------------------------
 Spreading the trim pins 8 um apart for the LEF first crossed trim2's Metal3 jog over the via that ties the bank's vss bar to apcore, and LVS reported vss and trim2 shorted. The jogs now run above the bar and the tie stands clear of them.
+
+First DRC and LVS runs of the macro
+-----------------------------------
+The first runs of ``signoff run signoff/macro.toml --only drc,lvs`` found these, each mended in layout/anotau.py:
+
+- A 59 um wide TopMetal1 vss column needed slits (Slt.c.TM1). It was cut to 28 um, and the column later gave way to the TopMetal2 return.
+- The TopVia2 arrays snapped each cut to the grid on its own, which left some pairs 1.055 um apart (TV2.b, 1.06 um). The array's origin is now snapped and the cuts step by the pitch from it.
+- A 1.9 um TopMetal2 landing broke TM2.a (2.0 um), so the pad vias widen TopMetal2 to 2 um. The la lead, drawn from apcore's label box instead of its pad, left a 0.11 um TopMetal2 notch (TM2.b). The lead now starts from the pad's own edges.
+- A Metal4 step of 0.05 um where the vt trace met a via stack's pad broke M4.b. The trace is now as wide as the pad.
+- trim's vss reached the rest of vss only through the substrate. Its tie landed on Metal5 just outside Ctop's bottom plate, which the plate's polygon box had suggested was there. The tie now lands on the plate's rim, found from Ctop's MIM.
+- The vt trace, run up apcore's right edge, missed apcore's own vt tap and passed over a via stack of R2's top. It now rises outside apcore.
+- The outbuf return strap overlapped the last vdd finger on C3, and LVS reported vdd and vss shorted. The fingers now stop 5 um short of the strap.
+- The first Via4 array on Ctop's bottom plate overlapped the cuts of the R1 and Rrep stacks (V4.a, V4.b, V4.b1). It is now two arrays either side of them.
