@@ -170,6 +170,6 @@ The first runs of ``signoff run signoff/macro.toml --only drc,lvs`` found these,
 - A 1.9 um TopMetal2 landing broke TM2.a (2.0 um), so the pad vias widen TopMetal2 to 2 um. The la lead, drawn from apcore's label box instead of its pad, left a 0.11 um TopMetal2 notch (TM2.b). The lead now starts from the pad's own edges.
 - A Metal4 step of 0.05 um where the vt trace met a via stack's pad broke M4.b. The trace is now as wide as the pad.
 - trim's vss reached the rest of vss only through the substrate. Its tie landed on Metal5 just outside Ctop's bottom plate, which the plate's polygon box had suggested was there. The tie now lands on the plate's rim, found from Ctop's MIM.
-- The vt trace, run up apcore's right edge, missed apcore's own vt tap and passed over a via stack of R2's top. It now rises outside apcore.
+- Once outbuf moved above apcore, the vt trace turned up towards it before it reached apcore's own tap, and LVS found the tap's resistor end on a net of its own. The trace now reaches the tap and rises outside apcore.
 - The outbuf return strap overlapped the last vdd finger on C3, and LVS reported vdd and vss shorted. The fingers now stop 5 um short of the strap.
 - The first Via4 array on Ctop's bottom plate overlapped the cuts of the R1 and Rrep stacks (V4.a, V4.b, V4.b1). It is now two arrays either side of them.
