@@ -9,10 +9,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 CONFIG := signoff/anotau.toml
 CORNER ?= typical
-BENCHES := ac p1db model power sinks vce stability
-DRAWN := bias infol apcore trim outbuf
+BENCHES := ac p1db model power sinks supply vce stability
+DRAWN := bias infol apcore trim outbuf railf
 
-.PHONY: setup channel test signoff pending plots datasheet layout optimize-schematic crossings pulses switch $(BENCHES)
+.PHONY: setup channel test signoff pending plots datasheet layout optimize-schematic crossings pulses switch supply-paths $(BENCHES)
 
 setup: $(VENV)/.installed
 
@@ -63,7 +63,8 @@ build/gds/anotau.gds: layout/anotau.py layout/kit.py circuit/anotau.spice $(DRAW
 build/lef/anotau.lef: layout/lef.py build/gds/anotau.gds
 	$(PYTHON_EXE) layout/lef.py anotau
 
-# long runs outside CI, recorded in doc/optimization.rst, doc/crossings.rst, doc/pulses.rst and doc/switch.rst
+# long runs outside CI, recorded in doc/optimization.rst, doc/crossings.rst, doc/pulses.rst,
+# doc/switch.rst and doc/design_notes.rst
 EVALUATIONS ?= 200
 
 optimize-schematic: setup
@@ -78,4 +79,12 @@ pulses: setup layout
 switch:
 	for corner in typical slow fast; do \
 		signoff sim scripts/switch.toml switch --corner $$corner --samples 0 --out build/switch/$$corner || exit 1; \
+	done
+
+# the rail's reach into the section, net by net at 28 GHz, at typical and slow
+supply-paths: setup layout
+	for corner in typical slow; do \
+		signoff sim $(CONFIG) supply --corner $$corner --samples 0 --out build/supply_paths/$$corner || exit 1; \
+		$(VENV)/bin/python scripts/supply_paths.py build/supply_paths/$$corner/spec/supply/$$corner \
+			--out build/supply_paths/$$corner/paths || exit 1; \
 	done

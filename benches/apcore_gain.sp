@@ -24,8 +24,8 @@ Xinput vdd 0 in drive vt infol
 
 * the core alone with its coil
 * The trim bank is left out, so only C1 tunes the tank. At 5 GHz the tank branch
-* is far from resonance either way.
-Xcore vdd 0 drive core la lb vt apcore
+* is far from resonance either way. R2's top is fed straight from vdd here.
+Xcore vdd 0 drive core la lb vt vdd apcore
 Xcoil la lb coil
 
 * output follower and its load copy on a supply of its own

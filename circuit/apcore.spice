@@ -1,6 +1,6 @@
 * All-pass core
 
-.subckt apcore vdd vss in out la lb vt
+.subckt apcore vdd vss in out la lb vt feed
 
 * coupling from the input follower, 2 pF is 2.8 ohm at 28 GHz
 * bottom plate on la, which the follower drives at low impedance
@@ -27,8 +27,9 @@ XR3 rail vss vss rppd w=20u l=0.65u
 
 * R2's top decoupled on its own
 * The 10 ohm feed and local 2.5 pF keep the rail's RF voltage, set by the
-* host's supply impedance, out of the all-pass balance.
-XRtop vdd top vss rppd w=20u l=0.5u
+* host's supply impedance, out of the all-pass balance. The feed pin comes
+* from railf's first RC, not from the rail.
+XRtop feed top vss rppd w=20u l=0.5u
 XCtop top vss cap_cmim w=40.8u l=40.8u
 
 * base bias replica

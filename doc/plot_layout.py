@@ -29,14 +29,16 @@ def plot(cell):
         view.max_hier()
     view.zoom_fit()
 
-    # keep the aspect of the cell
+    # keep the aspect of the cell, a tall cell no higher than WIDTH
     box = view.active_cellview().cell.dbbox()
-    height = max(200, int(WIDTH * box.height() / box.width()))
+    width, height = WIDTH, max(200, int(WIDTH * box.height() / box.width()))
+    if height > WIDTH:
+        width, height = int(WIDTH * box.width() / box.height()), WIDTH
     path = ROOT / "doc" / f"layout_{cell}.png"
-    view.save_image(str(path), WIDTH, height)
+    view.save_image(str(path), width, height)
     print(f"plot_layout: wrote {path.relative_to(ROOT)}, {path.stat().st_size // 1024} kB", flush=True)
 
 
 if __name__ == "__main__":
-    for name in sys.argv[1:] or ["bias", "infol", "apcore", "trim", "outbuf", "anotau"]:
+    for name in sys.argv[1:] or ["bias", "infol", "apcore", "trim", "outbuf", "railf", "anotau"]:
         plot(name)

@@ -9,9 +9,10 @@ from kit import snap
 CUT = 0.19
 TOP_CUT, TOP_PITCH = 0.42, 0.84
 PAD_CUT, PAD_PITCH = 0.9, 1.96
-# rails, from the bottom edge
+# rails, from the bottom edge, and the input follower's filtered feed above them
 VDD_RAIL = (0.0, 6.0)
 VSS_RAIL = (7.64, 13.64)
+FEED_BUS = (15.3, 20.3)
 # coil pads on the top edge
 PAD = 4.0
 
@@ -97,8 +98,8 @@ def pad_vias(box):
 # is vertical. apcore is turned over its diagonal, so its coil pads face the
 # top edge. trim and outbuf sit in a band above apcore. The lb lead crosses
 # trim's a strip on its way to the top edge, and outbuf sits beside the
-# collector's riser.
-left_column, core_bottom = 4.0, 16.0
+# collector's riser. railf takes the column right of apcore, under outbuf.
+left_column, core_bottom = 4.0, 22.0
 bias = Leaf("bias", 270, False, left_column, core_bottom)
 infol = Leaf("infol", 270, False, left_column, bias.box.top + 3.0)
 apcore = Leaf("apcore", 90, True, infol.box.right + 3.5, core_bottom)
@@ -111,7 +112,8 @@ lb_x = lb_pad.center().x
 riser = lb_x + 11.0
 trim = Leaf("trim", 180, False, riser - 45.22, band)
 outbuf = Leaf("outbuf", 180, False, trim.box.right + 1.5, band)
-width = snap(outbuf.box.right + 1.0)
+railf = Leaf("railf", 0, False, apcore.box.right + 2.5, core_bottom)
+width = snap(max(outbuf.box.right, railf.box.right) + 1.0)
 height = snap(outbuf.box.top + 1.0)
 
 # rails along the bottom edge
@@ -226,13 +228,34 @@ via("Metal3", "TopMetal1", iref_x, iref_y)
 metal("Metal3", iref_x - 0.2, iref_y, iref_x + 0.2, height)
 macro.label("Metal3", "iref", iref_x - 0.2, height - 1.0, iref_x + 0.2, height)
 
-# feed vdd: infol's edge strip and bias over the gap, apcore's C3 plate, outbuf
+# feed railf from the rails
+# The vdd strap starts 5 um right of the vss strap, as wide TopMetal2 needs (TM2.bR).
+railf_vss = railf.pin("vss", "TopMetal1")
+railf_vdd = railf.pin("vdd", "TopMetal1")
+railf_vdd = db.DBox(railf_vss.right + 5.0, railf_vdd.bottom, railf_vdd.right, railf_vdd.top)
+for pin, rail in ((railf_vdd, VDD_RAIL), (railf_vss, VSS_RAIL)):
+    rect("TopMetal2", db.DBox(pin.left, rail[0] + 0.5, pin.right, pin.top))
+    pad_vias(db.DBox(pin.left, rail[0] + 0.5, pin.right, rail[1] - 0.5))
+    pad_vias(pin)
+
+# feed infol from railf: a TopMetal1 bus above the rails, then over the gap to infol's edge strip
+input_feed = railf.pin("input_feed", "TopMetal1")
 vdd_strip = infol.at(0.23, 43.21, 55.16, 44.85)
-gap_strap = db.DBox(vdd_strip.center().x - 0.95, VDD_RAIL[0] + 0.5, apcore.box.left - 2.0,
+gap_strap = db.DBox(vdd_strip.center().x - 0.95, FEED_BUS[0] + 0.5, apcore.box.left - 2.0,
                     vdd_strip.bottom + 19.0)
 rect("TopMetal2", gap_strap)
 pad_vias(db.DBox(gap_strap.left, vdd_strip.bottom + 1.0, gap_strap.left + 1.9, gap_strap.top))
-pad_vias(db.DBox(gap_strap.left, VDD_RAIL[0] + 0.5, gap_strap.right, VDD_RAIL[1] - 0.5))
+metal("TopMetal1", gap_strap.left, FEED_BUS[0], input_feed.right, FEED_BUS[1])
+metal("TopMetal1", input_feed.left, FEED_BUS[0], input_feed.right, input_feed.top)
+pad_vias(db.DBox(gap_strap.left, FEED_BUS[0] + 0.5, gap_strap.right, FEED_BUS[1] - 0.5))
+
+# feed R2's top from railf on TopMetal1, under the vss return straps
+core_feed = railf.pin("core_feed", "TopMetal1")
+top_feed = apcore.pin("feed", "TopMetal1")
+feed_y = (max(core_feed.bottom, top_feed.bottom) + min(core_feed.top, top_feed.top)) / 2
+metal("TopMetal1", top_feed.left, feed_y - 1.5, core_feed.right, feed_y + 1.5)
+
+# feed bias and apcore's C3 plate from the vdd rail
 bias_vdd = bias.at(43.25, 37.5, 43.25, 37.5).center()
 via("Metal1", "Metal2", bias_vdd.x, bias_vdd.y)
 metal("Metal2", bias_vdd.x - 0.3, VDD_RAIL[0] + 1.0, bias_vdd.x + 0.3, bias_vdd.y)
@@ -243,10 +266,14 @@ for left in range(4, 52, 8):
     rect("TopMetal2", finger)
     pad_vias(db.DBox(finger.left, VDD_RAIL[0] + 0.5, finger.right, VDD_RAIL[1] - 0.5))
     pad_vias(db.DBox(finger.left, c3.bottom + 1.0, finger.right, finger.top))
+
+# feed outbuf from railf
+output_feed = railf.pin("output_feed", "TopMetal1")
 outbuf_vdd = outbuf.at(36.525, 25.68, 36.525, 25.68).center()
 via("Metal1", "TopMetal2", outbuf_vdd.x, outbuf_vdd.y)
-metal("TopMetal2", outbuf_vdd.x - 1.5, VDD_RAIL[0] + 0.5, outbuf_vdd.x + 1.5, outbuf_vdd.y)
-pad_vias(db.DBox(outbuf_vdd.x - 1.5, VDD_RAIL[0] + 0.5, outbuf_vdd.x + 1.5, VDD_RAIL[1] - 0.5))
+metal("TopMetal2", outbuf_vdd.x - 1.5, output_feed.bottom, outbuf_vdd.x + 1.5, outbuf_vdd.y)
+metal("TopMetal2", outbuf_vdd.x - 1.5, output_feed.bottom, output_feed.right, output_feed.top)
+pad_vias(output_feed)
 
 # return vss: infol's sink band on a wide TopMetal2 strap
 # The extraction holds no resistance, so the vss drop between each sink emitter
@@ -265,16 +292,16 @@ pad_vias(db.DBox(outbuf_vdd.x - 1.5, VDD_RAIL[0] + 0.5, outbuf_vdd.x + 1.5, VDD_
 #     3 x 70 Via2 to Via4, 14 TopVia1, 3 TopVia2, 0.91 ohm   0.25 mV
 #     its TopMetal2 line, 61 sq, 0.67 ohm                0.18 mV   0.70 mV
 #   infol sink less Qr: 0.52 mV
-#   J to the rail: strap 5.9 sq at 4.27 mA 0.27 mV, 16 TopVia2 0.29 mV   0.56 mV
+#   J to the rail: strap 6.3 sq at 4.27 mA 0.29 mV, 16 TopVia2 0.29 mV   0.58 mV
 #   outbuf sinks, 1.2 mA each, to the rail:
 #     3 x 66 Via2 to Via4 and 26 TopVia1 on each emitter, 0.50 ohm   0.59 mV
 #     14 TopVia2 on outbuf's band at 2.4 mA              0.19 mV
 #     along the band to the drop, 7 sq at 1.2 mA         0.09 mV
-#     the drop, 8.9 sq, and the return strap, 6.0 sq, at 2.4 mA   0.39 mV
-#     20 TopVia2 on the rail at 2.4 mA                   0.13 mV   1.39 mV
-#   outbuf sink less Qr: 1.39 - (0.56 + 0.70) = 0.13 mV
+#     the drop, 8.9 sq, and the return strap, 6.3 sq, at 2.4 mA   0.40 mV
+#     20 TopVia2 on the rail at 2.4 mA                   0.13 mV   1.40 mV
+#   outbuf sink less Qr: 1.40 - (0.58 + 0.70) = 0.12 mV
 #   apcore's mirror sink, 0.2 mA and about 3% of Q1's current over its Metal2 strap
-#   and stack, 1.4 ohm: 0.36 mV to the rail, so 0.90 mV below Qr
+#   and stack, 1.66 ohm: 0.45 mV to the rail, so 0.83 mV below Qr
 vss_band = infol.at(6.03, 30.23, 49.68, 32.42)
 band_vias = pad_vias(db.DBox(vss_band.center().x - 0.95, vss_band.bottom + 0.2, vss_band.center().x + 0.95,
                  vss_band.top - 0.2))
@@ -287,7 +314,7 @@ infol_rail_vias = pad_vias(db.DBox(vss_strap.left, VSS_RAIL[0] + 0.5, vss_strap.
 # Qr's emitter strap does not meet the rail. It returns on its own TopMetal2 line to
 # the top of infol's strap, so that the strap's drop is common to Qr and the sinks.
 qr_strap = bias.at(49.0, 2.56, 51.42, 4.12)
-qr_stack = db.DBox(0.3, VSS_RAIL[1] + 1.66, 2.9, VSS_RAIL[1] + 8.4)
+qr_stack = db.DBox(0.3, core_bottom - 0.7, 2.9, core_bottom + 6.04)
 metal("Metal2", qr_stack.left, qr_strap.bottom + 0.3, qr_strap.right, qr_strap.bottom + 1.9)
 qr_counts = stack(qr_stack, "Metal2", "TopMetal2")
 print(f"anotau: {qr_counts} cuts a level from Qr's strap to TopMetal2", flush=True)

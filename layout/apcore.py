@@ -180,18 +180,24 @@ while x < r3_rail.right - 0.5:
     metal("Metal1", x - 0.35, r3_vss.bottom, x + 0.35, r3_vss.center().y + 0.6)
     x += 2.5
 
-# place Rtop between C3 top plate (vdd) and Ctop top plate
+# place Rtop between its feed pad and Ctop top plate
 # The two heads are 1 um apart, less than TopMetal1 spacing, so the top head
-# is carried up on Metal1 before it climbs.
-rtop_vdd, rtop_top = resistor("XRtop", c3.right - 4.2 - size("XRtop", "w"), band + 0.6)
+# is carried up on Metal1 before it climbs. The feed head's landing keeps
+# 1.7 um from C3's plate, and runs left to a pad clear of the top bar.
+rtop_feed, rtop_top = resistor("XRtop", c3.right - 4.2 - size("XRtop", "w"), band + 1.2)
 top_bar_y = rtop_top.top + 2.3
 metal("Metal1", rtop_top.left, rtop_top.bottom, rtop_top.right, top_bar_y + 0.31)
-x = rtop_vdd.left + 1.0
-while x < rtop_vdd.right - 0.5:
-    via("Metal1", "TopMetal1", x, rtop_vdd.center().y)
+x = rtop_feed.left + 1.0
+while x < rtop_feed.right - 0.5:
+    via("Metal1", "TopMetal1", x, rtop_feed.center().y)
     via("Metal1", "TopMetal1", x, top_bar_y)
     x += 3.0
-metal("TopMetal1", rtop_vdd.left, c3_plate.top - 0.4, rtop_vdd.right, rtop_vdd.center().y + LANDING)
+feed_landing = db.DBox(rtop_feed.left - 10.0, rtop_feed.center().y - LANDING, rtop_feed.right,
+                       rtop_feed.center().y + LANDING)
+metal("TopMetal1", feed_landing.left, feed_landing.bottom, feed_landing.right, feed_landing.top)
+feed_pad = db.DBox(feed_landing.left, feed_landing.bottom, feed_landing.left + 5.0,
+                   feed_landing.bottom + 5.0)
+metal("TopMetal1", feed_pad.left, feed_pad.bottom, feed_pad.right, feed_pad.top)
 metal("TopMetal1", rtop_top.left + 0.2, top_bar_y - LANDING, ctop_plate.left + 1.0,
       top_bar_y + LANDING)
 
@@ -297,6 +303,8 @@ via("Metal1", "Metal2", rbase_rep.center().x, rep_y, vn_columns=1, vn_rows=1)
 # label the ports
 core.label("TopMetal1", "vdd", c3.center().x - 2, c3.center().y - 2, c3.center().x + 2,
            c3.center().y + 2)
+core.label("TopMetal1", "feed", feed_pad.left + 0.5, feed_pad.bottom + 0.5, feed_pad.right - 0.5,
+           feed_pad.top - 0.5)
 core.label("TopMetal1", "in", cc1.center().x - 2, cc1.center().y - 2, cc1.center().x + 2,
            cc1.center().y + 2)
 core.label("TopMetal1", "out", c1_plate.left + 0.5, c1_plate.bottom + 0.5, c1_plate.right - 0.5,
