@@ -269,6 +269,16 @@ def ripple_db(f, t, band=BAND):
     return float(np.max(level) - np.min(level))
 
 
+def peak_db(f, t, band=BAND):
+    """Largest magnitude in dB inside the band, and its frequency."""
+    f, t, inside = _band_mask(f, t, band)
+    magnitude = np.abs(t[inside])
+    if not np.any(magnitude > 0):
+        raise MeasurementError(f"the response is zero across the {_band_name(band)}")
+    index = int(np.argmax(magnitude))
+    return float(complex_2_db(magnitude[index])), float(f[inside][index])
+
+
 def group_delay(f, t):
     f, t = _check_sweep(f, t)
     frequency = skrf.Frequency.from_f(f, unit="hz")

@@ -1,28 +1,22 @@
-"""supply bench: the rail to the output, and the section's own signal on the rail
+"""supply bench: the rail to the output, and the section's signal on the rail"""
 
-Two ac sweeps at each trim code, on the fixture's 1 nH feed:
-- an ac source in series with the feed (Vsup) and none at the input gives v(out)/v(vdd);
-- the usual ac source at the input gives v(vdd)/v(in).
-Each figure is the largest over 20 to 36 GHz and over the eight codes, so it holds
-whatever code the trim search picks. The deck probes pins and fixture nodes only.
-"""
-
-import math
 import os
 import sys
 
 for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 
-from anotau.allpass import MeasurementError, read_wrdata
+from anotau.allpass import MeasurementError, peak_db, read_wrdata
 
 import spice
 from ac import print_figures
 
 CODES = range(8)
-BAND = (20e9, 36e9)
 
 
+# Two sweeps a code, on the fixture's 1 nH feed: a source in series with the feed
+# for v(out)/v(vdd), then the input source for v(vdd)/v(in). Each figure is the
+# worst over the band and the eight codes, so it holds at any code the trim picks.
 def code_block(code):
     bits = [(code >> bit) & 1 for bit in range(3)]
     return [
@@ -57,18 +51,6 @@ def deck(env):
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
-def worst_db(path):
-    """Largest magnitude in dB over the band, and the frequency where it falls."""
-    f, h = read_wrdata(path)
-    inside = [(abs(value), freq) for freq, value in zip(f, h) if BAND[0] * (1 - 1e-6) <= freq <= BAND[1] * (1 + 1e-6)]
-    if len(inside) < 30:
-        raise MeasurementError(f"{path.name}: {len(inside)} points in the band")
-    magnitude, freq = max(inside)
-    if not magnitude > 0:
-        raise MeasurementError(f"{path.name}: no response")
-    return 20 * math.log10(magnitude), freq
-
-
 def main():
     env = spice.environment()
     expect = [f"{kind}_{code}.txt" for kind in ("rail_out", "in_rail") for code in CODES]
@@ -77,7 +59,7 @@ def main():
 
     values = {}
     for kind, figure in (("rail_out", "vdd_to_out_db"), ("in_rail", "in_to_vdd_db")):
-        worst = {code: worst_db(folder / f"{kind}_{code}.txt") for code in CODES}
+        worst = {code: peak_db(*read_wrdata(folder / f"{kind}_{code}.txt")) for code in CODES}
         code = max(worst, key=lambda code_: worst[code_][0])
         values[figure] = worst[code][0]
         values[f"{figure}_code"] = code
