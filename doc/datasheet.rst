@@ -10,7 +10,7 @@ Block diagram
 
 ::
 
-                   vdd (1.35 to 1.65 V)
+                   vdd (1.35 to 1.65 V), to each stage through railf's own RC
                     |
     in --+--------+ | +--------------------+       +--------+
     50   | infol  |-Cc1->  apcore  Q1       |-core->| outbuf |--> out
@@ -47,6 +47,9 @@ Block diagram
    * - outbuf
      - yes
      - Output coupling MIM, base bias, emitter follower and sink.
+   * - railf
+     - yes
+     - Supply filters: R2's top fed through 23 ohm and 3.0 pF ahead of apcore's own RC, and each follower through 6.5 ohm with its own MIM (3.8 pF input, 2.4 pF output).
 
 Ports and operating conditions
 ------------------------------
@@ -102,7 +105,7 @@ Ports and operating conditions
      - 1.2 V
      - 1.32 V
 
-The supply range is set by the npn13G2's breakdown (BVCEO of 1.4 V minimum). At 1.65 V the largest Vce of any HBT, with a 28 GHz tone at -14 dBm, is 1.32 V.
+The supply range is set by the npn13G2's breakdown (BVCEO of 1.4 V minimum). At 1.65 V the largest Vce of any HBT, with a 28 GHz tone at -14 dBm, is 1.27 V.
 
 Performance
 -----------
@@ -158,7 +161,7 @@ Every state is an internal node written with ``ddt``, and the output is an ideal
      - Meaning
    * - k
      - 1
-     - gain at f0, negative because the bridge inverts. About -0.26 (-11.7 dB) at typical.
+     - gain at f0, negative because the bridge inverts. About -0.25 (-12.0 dB) at typical.
    * - f0
      - Hz
      - centre frequency
@@ -197,7 +200,7 @@ The model also carries long records of frequency-coded pulses through one sectio
 Layout
 ------
 
-The macro is 180.68 by 167.49 um (30262 um2). One klayout.db script places the five drawn cells as instances and joins them with straight metal, and the macro passes DRC, LVS against circuit/anotau.spice and the lef check of its abstract in its own sign-off configuration (``signoff run signoff/macro.toml`` of 2026-12-21, SIGNOFF PASS). Each cell also passes DRC and LVS in its own configuration. ``make layout`` writes the GDS to build/gds/anotau.gds and the LEF to build/lef/anotau.lef.
+The macro is 218.46 by 173.49 um (37901 um2). One klayout.db script places the six drawn cells as instances and joins them with straight metal, and the macro passes DRC, LVS against circuit/anotau.spice and the lef check of its abstract in its own sign-off configuration (``signoff run signoff/macro.toml`` of 2026-12-21, SIGNOFF PASS). Each cell also passes DRC and LVS in its own configuration. ``make layout`` writes the GDS to build/gds/anotau.gds and the LEF to build/lef/anotau.lef.
 
 .. image:: layout_anotau.png
    :alt: anotau hard macro, leaves as named frames, with the macro's wiring and pins
@@ -214,13 +217,13 @@ The macro is 180.68 by 167.49 um (30262 um2). One klayout.db script places the f
    * - in
      - left
      - TopMetal2, 2 um wide
-     - y = 154.56
+     - y = 160.56
      - none inside the macro, AC-coupled
    * - out
      - right
      - TopMetal2, 2 um wide
-     - y = 154.56, level with in
-     - 0.59 V
+     - y = 160.56, level with in
+     - 0.58 V
    * - la
      - top
      - TopMetal2, 4 um pad
@@ -259,7 +262,7 @@ Place the coil outside the macro and land its two ends on the la and lb pads at 
 
 Two macros placed side by side join out to in by abutment, because both pins lie on TopMetal2 at the same height. Nothing else meets the left and right edges, and the pads, iref and the trim pins all leave from the top edge.
 
-The rails run along the whole bottom edge, and their pins cover their whole length. Tie vss to your ground grid along the rail, as the vss drop figures assume. Inside the macro every cell's vss and the substrate are one net. Qr returns to the input follower's sink strap on a line of its own, so the follower sinks' current mirrors see 0.52 mV (input) and 0.13 mV (output) of vss drop against the reference, by the hand figure in layout/anotau.py.
+The rails run along the whole bottom edge, and their pins cover their whole length. Tie vss to your ground grid along the rail, as the vss drop figures assume. Inside the macro every cell's vss and the substrate are one net. Qr returns to the input follower's sink strap on a line of its own, so the follower sinks' current mirrors see 0.52 mV (input) and 0.12 mV (output) of vss drop against the reference, by the hand figure in layout/anotau.py.
 
 The xschem symbol circuit/anotau.sym has the subcircuit's pins in their order. It has no schematic of its own, so xschem writes an empty ``.subckt anotau`` beside the instance. Delete it from your netlist and include circuit/anotau.spice with the leaves' files.
 
@@ -278,7 +281,8 @@ The drawn cells:
           :alt: trim bank layout
      - .. image:: layout_outbuf.png
           :alt: output follower layout
-     -
+     - .. image:: layout_railf.png
+          :alt: supply filter layout
 
 Changes from the SiGe original
 ------------------------------
@@ -294,7 +298,7 @@ The SiGe original (A Millimeter-Wave Second-Order All-Pass Delay Network in BiCM
      - Effect on the figures
    * - Supply 1.35 to 1.65 V, set by breakdown
      - The npn13G2's BVCEO is 1.4 V minimum, and every HBT's Vce must stay under 1.5 V at 1.65 V with a signal present. Each stage is AC-coupled with its own base bias, so no two Vbe stack on the low rail.
-     - Vce is at most 1.32 V at 1.65 V. The followers and the separate biasing add current, so the supply power is 14.6 mW at typical, against 9.3 mW for the original (its Table I). The low rail limits Q1's swing, but the input P1dB is still -5.8 dBm at slow.
+     - Vce is at most 1.27 V at 1.65 V. The followers and the separate biasing add current, so the supply power is 14.6 mW at typical, against 9.3 mW for the original (its Table I). The low rail limits Q1's swing, but the input P1dB is still -5.8 dBm at slow.
    * - Lumped coils outside the drawn core
      - The original's tank inductors are transmission lines over deep trench, modelled from its kit's PCells (its Section II). Here the coil is a lumped 641 pH element with a Q of 8 at 28 GHz and pads on TopMetal2 at the core's edge, so the core can be drawn and extracted without an electromagnetic model.
      - The coil's loss is part of the tank, so Q_D is lower than the original's 3.6: 1.97 at typical and 1.62 at slow. The coil is not extracted. A coil that differs from 641 pH moves f0 by half its relative error, which the trim can take only within what the corners leave of its range.
@@ -326,14 +330,16 @@ Each code step lowers f0 by 0.38 to 0.75 GHz. Code 3 is the untrimmed setting. M
 Cascading sections
 ~~~~~~~~~~~~~~~~~~
 
-Connect one section's out to the next section's in. Each section loses about 11.7 dB (K near -0.26), so a cascade of four loses about 47 dB and needs gain between sections in a real front end. Note that the benches drive in from 50 ohm and load out with a follower copy. Driven from the previous section's follower, a section sees another source impedance, and this project has not simulated a cascade on transistors. Trim each section on its own, in place.
+Connect one section's out to the next section's in. Each section loses about 12.0 dB (K near -0.25), so a cascade of four loses about 48 dB and needs gain between sections in a real front end. Note that the benches drive in from 50 ohm and load out with a follower copy. Driven from the previous section's follower, a section sees another source impedance, and this project has not simulated a cascade on transistors. Trim each section on its own, in place.
 
 Host supply
 ~~~~~~~~~~~
 
 The benches feed vdd through 0.5 ohm and 1 nH, as a bond wire and package would, and the section damps its own rail with C3 (8 pF) and a series rppd. The rows marked stiff repeat the ac figures with a 1 pH feed, so the section works with a low-impedance on-chip rail too. A supply ramp, a 10 % dip, an iref step and an input spike leave less than 0.1 mV of ringing at the output at every corner.
 
+Each stage draws its supply through its own RC in the railf cell: R2's top through 23 ohm and 3.0 pF ahead of the core's own 10 ohm and 2.5 pF, and each follower through 6.5 ohm with 3.8 pF (input) or 2.4 pF (output). A signal on your rail reaches out at -35.7 dB or less from 20 to 36 GHz, and the section puts its own signal on the rail at -43.9 dB or less of its input, both on the 1 nH feed at the worst corner (fast) and the worst trim code. The filters drop 53 mV on R2's top and 27 and 16 mV on the followers at typical, all inside the macro, so the pins see none of it.
+
 Open items
 ----------
 
-The trim bank misses the architecture's budgets of 3 ohm of added tank loss at code 7 and 10 fF of stray capacitance at code 0 (9.9 ohm and 18.5 fF at typical, extracted cell). The sg13_lv_nmos switch's on-resistance and off capacitance set both figures against the tuning range the passive crossings need. Both rows stand unmet in the project's pending list, with their recorded attempts. The drawn macro adds 3.3 fF to lb and 6.5 fF to the collector net, against the plan's 2 and 5 fF, because the coil lead must cross the band that holds trim. C1 takes up the difference and every row is met, and the budget stands in the pending list. The stretch row on dtau (35 ps) is met at every corner. The stretch row on ripple (1.5 dB) is missed at slow (2.11 dB) and with slow transistors and fast passives (2.15 dB).
+The trim bank misses the architecture's budgets of 3 ohm of added tank loss at code 7 and 10 fF of stray capacitance at code 0 (9.9 ohm and 18.5 fF at typical, extracted cell). The sg13_lv_nmos switch's on-resistance and off capacitance set both figures against the tuning range the passive crossings need. Both rows stand unmet in the project's pending list, with their recorded attempts. The drawn macro adds 3.3 fF to lb and 6.5 fF to the collector net, against the plan's 2 and 5 fF, because the coil lead must cross the band that holds trim. C1 takes up the difference and every row is met, and the budget stands in the pending list. The stretch row on dtau (35 ps) is met at every corner. The stretch row on ripple (1.5 dB) is missed at slow (2.09 dB) and with slow transistors and fast passives (1.98 dB).

@@ -15,7 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = "anotau"
-CELLS = ["macro", "bias", "infol", "apcore", "trim", "outbuf"]
+CELLS = ["macro", "railf", "bias", "infol", "apcore", "trim", "outbuf"]
 # the macro's own configuration judges the whole drawn macro, the others a cell alone
 WHOLE_MACRO = {CHANNEL, "macro"}
 CODES = range(8)

@@ -155,7 +155,7 @@ When outbuf moved from beside apcore to the band above it, its TopMetal1 vss dro
 
 Q1's current through apcore's mirror sink
 -----------------------------------------
-apcore's vss pin sits at its mirror sink's emitter, and Ctop's bottom plate, where R1 returns Q1's current, reaches it over the 65 um Metal3 vss line (about 7 ohm). Tied at the pin alone, the macro would carry Q1's 2.6 mA past the sink's emitter and, by the hand figure, lift it about 2.5 mV above Qr's emitter, so the core's mirror would run about 10 % low in silicon. The extraction holds no resistance, so no bench could see it. The macro now returns Q1's current from Ctop's bottom plate beside R1 through 48 Via4 cuts and a Metal4 plate under C3 (about 0.6 ohm), and the Metal3 line carries only a few percent of it. The hand figure puts the mirror sink's emitter 0.90 mV below Qr's (layout/anotau.py).
+apcore's vss pin sits at its mirror sink's emitter, and Ctop's bottom plate, where R1 returns Q1's current, reaches it over the 65 um Metal3 vss line (about 7 ohm). Tied at the pin alone, the macro would carry Q1's 2.6 mA past the sink's emitter and, by the hand figure, lift it about 2.5 mV above Qr's emitter, so the core's mirror would run about 10 % low in silicon. The extraction holds no resistance, so no bench could see it. The macro now returns Q1's current from Ctop's bottom plate beside R1 through 48 Via4 cuts and a Metal4 plate under C3 (about 0.6 ohm), and the Metal3 line carries only a few percent of it. The hand figure put the mirror sink's emitter 0.90 mV below Qr's, and 0.83 mV once the cells were raised 6 um over railf's feed bus (layout/anotau.py).
 
 Trim pin shorted to the bank's vss
 ----------------------------------
@@ -173,3 +173,155 @@ The first runs of ``signoff run signoff/macro.toml --only drc,lvs`` found these,
 - Once outbuf moved above apcore, the vt trace turned up towards it before it reached apcore's own tap, and LVS found the tap's resistor end on a net of its own. The trace now reaches the tap and rises outside apcore.
 - The outbuf return strap overlapped the last vdd finger on C3, and LVS reported vdd and vss shorted. The fingers now stop 5 um short of the strap.
 - The first Via4 array on Ctop's bottom plate overlapped the cuts of the R1 and Rrep stacks (V4.a, V4.b, V4.b1). It is now two arrays either side of them.
+
+Supply rows missed by the landed section
+----------------------------------------
+The section as first drawn let the rail through to its output and put its own signal on the rail. The supply bench (``benches/supply.py``, a source in series with the 1 nH feed for v(out)/v(vdd), the usual input source for v(vdd)/v(in), each the worst over 20 to 36 GHz and the eight codes) gave the figures below on the previous macro, which has no railf (commit a6079ba with this bench added, ``signoff sim signoff/anotau.toml supply --corner CORNER --samples 0``, extracted, whole macro). R2's top filter (10 ohm, 2.5 pF) passed the rail to R2's top at -13 dB and on to the collector and the output follower, the output follower's collector sat on vdd, and the input follower's collector RC passed its signal current to the rail at about -12 dB.
+
+railf now filters three supplies ahead of the cells' own (circuit/railf.spice): R2's top through 23 ohm and 3.0 pF ahead of apcore's Rtop and Ctop, whose feed end is a new apcore pin, and the whole input and output followers through 6.5 ohm with 3.8 pF and 2.4 pF. The MIMs were sized at the corners with wcs capacitors (slow, slow_cold and fast transistors with slow passives). The DC drops at typical are 53 mV on R2's top, 27 mV on the input follower, which comes off its sink's Vce, and 16 mV on the output follower. Q1's Vbc at slow_cold is -0.02 V idle, by an operating point on the extracted macro at code 3. The figures after are from the sign-off run of 2026-12-21 on commit e5fd2db (``signoff run signoff/anotau.toml``, extracted, whole macro).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd to out, before
+     - after
+     - signal on the rail, before
+     - after
+   * - typical
+     - -15.0 dB
+     - -39.6 dB
+     - -31.5 dB
+     - -45.8 dB
+   * - slow
+     - -17.6 dB
+     - -39.0 dB
+     - -32.4 dB
+     - -47.2 dB
+   * - slow_cold
+     - -17.6 dB
+     - -39.1 dB
+     - -31.2 dB
+     - -46.1 dB
+   * - fast
+     - -12.7 dB
+     - -35.7 dB
+     - -30.4 dB
+     - -43.9 dB
+   * - slow_fast_passives
+     - -13.5 dB
+     - -38.0 dB
+     - -32.5 dB
+     - -45.8 dB
+   * - fast_slow_passives
+     - -16.6 dB
+     - -41.3 dB
+     - -30.5 dB
+     - -45.6 dB
+
+The limits are -30 dB and -40 dB, so the worst margins are 5.7 dB and 3.9 dB, both at fast. R2's top impedance is part of the all-pass balance, so every row was run again. The figures before are from the sign-off run of a6079ba, the power from ``signoff sim signoff/macro.toml power --corner CORNER --samples 0`` on each tree (at 1.5 V in both corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical, before
+     - after
+     - slow, before
+     - after
+   * - Q_D
+     - 1.97
+     - 1.98
+     - 1.62
+     - 1.63
+   * - dtau
+     - 45.0 ps
+     - 45.3 ps
+     - 36.8 ps
+     - 36.9 ps
+   * - ripple
+     - 0.88 dB
+     - 0.79 dB
+     - 2.11 dB
+     - 2.09 dB
+   * - f0 at the best code (3)
+     - 27.83 GHz
+     - 27.75 GHz
+     - 28.13 GHz
+     - 28.07 GHz
+   * - power at 1.5 V
+     - 14.61 mW
+     - 14.59 mW
+     - 14.29 mW
+     - 14.28 mW
+
+f0 moved by less than a quarter of a trim step, and the best code stayed 1 to 5 over the six corners, so C1 was left as it was. The ripple on the 1 nH feed now lies within 0.02 dB of the stiff rail's at typical, against 0.09 dB before. The largest HBT Vce fell from 1.32 to 1.27 V, and the input sinks' Vce from 0.32 to 0.29 V at slow_cold.
+
+The node-by-node path at 28 GHz, code 3, is v(net)/v(vdd) with the source in series with the feed (``scripts/supply_paths.py`` on the supply bench's folder, ``make supply-paths`` for the tree as it stands, extracted, whole macro). railf's three feeds did not exist before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - typical, before
+     - after
+     - slow, before
+     - after
+   * - railf's feed to R2's top
+     -
+     - -22.4 dB
+     -
+     - -23.8 dB
+   * - R2's top
+     - -13.3 dB
+     - -35.9 dB
+     - -14.6 dB
+     - -38.5 dB
+   * - collector
+     - -17.0 dB
+     - -42.6 dB
+     - -18.8 dB
+     - -41.8 dB
+   * - output follower base
+     - -17.0 dB
+     - -39.4 dB
+     - -18.9 dB
+     - -39.3 dB
+   * - railf's feed to the output follower
+     -
+     - -9.9 dB
+     -
+     - -11.0 dB
+   * - railf's feed to the input follower
+     -
+     - -14.1 dB
+     -
+     - -15.1 dB
+   * - input follower collector
+     - -11.7 dB
+     - -25.6 dB
+     - -12.8 dB
+     - -27.8 dB
+   * - drive
+     - -24.4 dB
+     - -45.3 dB
+     - -26.2 dB
+     - -42.5 dB
+   * - vt
+     - -29.0 dB
+     - -29.6 dB
+     - -28.6 dB
+     - -29.2 dB
+   * - out
+     - -18.6 dB
+     - -40.3 dB
+     - -21.4 dB
+     - -39.3 dB
+
+Filtering R2's top and the output follower was not enough
+---------------------------------------------------------
+The first filters followed the plan's candidates, R2's top and the output follower's collector. They were tried on the previous macro's extracted netlist, with the feed ends of Rtop and the output follower moved to a filter of kit devices in the netlist (scratch decks, not kept). At typical, R2's top through 23 ohm and 3.0 pF and the output follower through 6.5 ohm and 5.4 pF gave -33.2 dB from vdd to out, but the section's signal on the rail stayed at -32.8 dB against the -40 dB row. The input follower's collector carries the bridge's current, the largest RF current of the section, and its own 10 ohm and 2 pF pass about a quarter of it to the rail. With the whole input follower on a third filter the rail row came to -44.9 dB at typical and -43.1 dB at fast. With every cell's supply replaced by an ideal source, the rail row was still -42.5 dB at fast, the floor set by the macro's own capacitance from the rail to signal nets (2.9 fF from vdd to drive, 5.4 fF from C3's bottom plate to vt). Without those capacitances it was -49.4 dB. The filters' own branches lower the rail's impedance at RF, so the drawn section comes to -43.9 dB at fast, below that floor.
+
+Stability bench events could not come much closer
+-------------------------------------------------
+The stability bench simulates 255 ns at a 5 ps step, about 100 s a corner on this machine. Bringing the ramp, dip, reference step and spike closer together was tried on the extracted macro with railf. The output has a slow tail after each event. To move less than 0.2 mV in 5 ns, a fifth of the ringing row, it needs about 80 ns after the ramp at slow_cold and 55 ns after the dip at typical and fast, and a step closer than 50 ns to the spike lets the step's tail into the 40 ns ringing window. A version tuned at typical alone (events at 75, 115 and 165 ns) left 0.59 mV of motion before the dip at slow and 0.72 mV at slow_cold, and was dropped. The bench now ramps in 10 ns and puts the dip, the step and the spike at 90, 145 and 195 ns (250 ns in all), and its log prints the peak-to-peak of out and vt in the 5 ns before each event. The ringing figures match the previous deck's within 0.0004 mV at typical, slow and fast, and its settling is better at every corner compared. At fast transistors with slow passives out still moves 0.36, 0.22 and 0.21 mV in the 5 ns before the dip, the step and the spike, against 1.18, 0.23 and 0.20 mV with the previous deck on the same netlist. The saving in time is small, and CI stays well inside its bound on 8 cores (README).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading and hand calculation only. A second reading of the plan and the specification added the cases DR12 to DR14, a review of the first landing DR15 to DR18, a review of the revised plan DR19 to DR23, and a review of the second landing and the hard-macro plan DR24 to DR30. The table gives each failing case, its severity, the fix as built and the run or test that now covers it. "Sign-off run" means ``signoff run signoff/anotau.toml``, which CI runs on every landing. It now simulates the whole hard macro from its extracted layout, inter-cell wiring included, and the coil from its schematic in the bench fixture. "Macro run" means ``signoff run signoff/macro.toml``, the macro's own configuration (DRC, LVS and LEF of the macro and its five leaves, its outline and its supply power).
+The architecture was reviewed before any design work, by reading and hand calculation only. A second reading of the plan and the specification added the cases DR12 to DR14, a review of the first landing DR15 to DR18, a review of the revised plan DR19 to DR23, a review of the second landing and the hard-macro plan DR24 to DR30, and a review of the third landing and of the supply and chain plan DR31 to DR38. The plan splits the work after DR30 into four items, in this order: the supply rows with railf and the redrawn macro; the eqamp and the pair; refs, the ports and the drawn chain; the remaining chain rows, the chain's model and its fault. The last column of DR31 to DR38 names the item that covers each case, and only the first item is built. The table gives each failing case, its severity, the fix as built and the run or test that now covers it. "Sign-off run" means ``signoff run signoff/anotau.toml``, which CI runs on every landing. It now simulates the whole hard macro from its extracted layout, inter-cell wiring included, and the coil from its schematic in the bench fixture. "Macro run" means ``signoff run signoff/macro.toml``, the macro's own configuration (DRC, LVS and LEF of the macro and its five leaves, its outline and its supply power).
 
 .. list-table::
    :header-rows: 1
@@ -155,10 +155,50 @@ The architecture was reviewed before any design work, by reading and hand calcul
    * - DR29
      - minor
      - A vss-drop figure from sheet resistance alone misses the via cuts, where 4 mA through one Via1 cut drops 36 mV.
-     - Every emitter return in the macro uses via arrays, and Qr returns on its own TopMetal2 line to the top of the input follower's strap, so the strap's drop is common to Qr and the input sinks. The hand figure, cuts counted, gives 0.52 mV from an input sink's emitter to Qr's and 0.13 mV from an output sink's, and puts the core's mirror sink 0.90 mV below Qr's.
+     - Every emitter return in the macro uses via arrays, and Qr returns on its own TopMetal2 line to the top of the input follower's strap, so the strap's drop is common to Qr and the input sinks. The hand figure, cuts counted, gives 0.52 mV from an input sink's emitter to Qr's and 0.12 mV from an output sink's, and puts the core's mirror sink 0.83 mV below Qr's, with the cells raised 6 um over railf's feed bus.
      - hand figures in layout/anotau.py, layout/infol.py and layout/bias.py.
    * - DR30
      - minor
      - The macro's GDS did not depend on the leaf GDS in the Makefile, the LEF must exist before signoff's lef group runs, and a coil listed in the macro's configuration fails for want of a layout.
      - The Makefile's macro rule depends on the five leaf GDS files and its LEF rule on the macro's GDS, and ``make layout`` builds both. The coil is not listed in signoff/macro.toml, and the power deck includes circuit/coil.spice itself.
      - ``make layout`` from a clean tree in CI, then the lef group of the macro run.
+   * - DR31
+     - serious
+     - A chain with no eqamp after its fourth section would give about -16 dB of S21 at typical and -27 dB at slow against the -10 dB row, and would pass the last section's fall across the band on to the chain's ripple.
+     - Planned: four pairs, an eqamp after every section, refs with nine outputs, and the chain's power row at 100 mW with its sum written out. Not built.
+     - The chain's S21 and ripple rows at typical, slow and fast, in the last item. refs and its nine outputs come in the third item.
+   * - DR32
+     - serious
+     - A gain set by a resistor ratio is the same at every corner, while the section's gain at 28 GHz spans -9.1 to -15.6 dB over the six corners, so a pair window of -2 to +1 dB could not hold while the eqamp's own gain row passed.
+     - Planned: a 2-bit static gain code in the eqamp, chosen like the trim code and shared along the chain, the pair's gain within -0.75 to +0.75 dB at the best gain code, and steps of 0.8 to 1.5 dB. Not built.
+     - The pair rows in signoff/chain.toml and the eqamp's step row, in the second item.
+   * - DR33
+     - serious
+     - One biquad fitted to four sections in a row needs a Q_D near 7 to match about 166 ps, so the fit would fail its error row or move delay into tau0, and the chain's dtau row would follow the fit.
+     - Planned: the chain's dtau is the sum of the sections' dtau, each fitted to its own ratio v(out_k)/v(in_k) inside the chain, with the raw group-delay peak printed beside it. Not built.
+     - The chain's dtau row, in the last item.
+   * - DR34
+     - serious
+     - The filters first proposed for the supply rows did not fit the leaves' area rows. apcore had about 1100 um^2 left and outbuf about 450 um^2, a second 10 ohm and 2.5 pF stage needs about 1700 um^2 and gives only about 10 dB at 20 GHz, and a smaller MIM needs about 34 ohm, 85 mV of drop against Q1's Vbc budget.
+     - The filters are a leaf of their own, railf (7656 um^2 against its 8000 um^2 row), in a column right of apcore inside the 40000 um^2 outline. It feeds R2's top through 23 ohm and 3.0 pF, ahead of apcore's own RC, and the whole input and output followers through 6.5 ohm with 3.8 pF and 2.4 pF. apcore's Rtop now takes its feed from a new pin. Each filter was sized at the wcs cap corner, and its DC drop is given beside its resistor (53, 27 and 16 mV at typical). Q1's Vbc is -0.02 V idle at slow_cold.
+     - railf's area and core_feed rows (``signoff run signoff/railf.toml``), the rows supply_to_out and signal_on_rail at every corner of the sign-off run, and the Vce, iref headroom and sink Vce rows of the same run.
+   * - DR35
+     - serious
+     - Each draft held several three-hour items, and the eqamp would have been designed against a section whose R2 top, part of the all-pass balance, was being redrawn in the same item.
+     - The work is split into the four items named above, and the eqamp follows the item that redrew the section.
+     - Each item's closing run. This item's is the CI run on its landing.
+   * - DR36
+     - minor
+     - The drafted chain fault (the fourth section fed from the far end of the feed) gives that section a stiffer supply, which improves the isolation row, and a patch of the drawn chain's schematic reaches LVS only.
+     - Planned: the pair's fault is a size slip in circuit/eqamp.spice (the bypass MIM at ten times its value), rebuilt by ``make layout`` so that the layout and LVS follow it, caught by the pair's ripple or gain row. Isolation is referred to a stiff source at the chain's vdd pin. Not built.
+     - The faults check of signoff/chain.toml, in the second item for the pair's fault and in the last item for the chain.
+   * - DR37
+     - minor
+     - The chain holds about five sections' worth of devices, so a ramp-and-spike transient at today's step would take 25 to 30 minutes a corner on top of the section's.
+     - The section's stability bench now starts with a 10 ns ramp and puts the dip, the reference step and the spike at 90, 145 and 195 ns, and its log prints how far out and vt still move in the 5 ns before each event. The gaps could not be cut further, because out's slow tail needs about 80 ns after the ramp at slow_cold and 55 ns after the dip to move less than 0.2 mV in 5 ns, a fifth of the ringing row. The bench simulates 250 ns instead of 255 ns. One chain corner is to be timed before the chain's transient rows are set.
+     - The stability rows at every corner of the sign-off run and the CI time in the README. The chain corner's timing comes in the last item.
+   * - DR38
+     - minor
+     - The eqamp's output-pole budget took 22 fF for the next macro's input, which measures about 34 fF (48 - j166 ohm at 28 GHz), so a 45 GHz pole would fall to about 37 GHz. The chain's iref pin is the diode of refs, from which the host sinks current, the opposite of the macro's pin, so a fixture copied from the macro's would leave the chain unbiased.
+     - Planned: the budget uses 34 fF, and the plan gives the pin's direction. Not built.
+     - The eqamp's gain row into a load copy, in the second item, and the chain's fixture, in the third.

@@ -1,9 +1,9 @@
 # anotau
 
-anotau is a 28 GHz second-order all-pass delay section in IHP SG13G2, built as a hard macro for the frequency-to-time stages of a mm-wave front end. Its core is the Rubin-Even single-transistor all-pass network, as used in the SiGe original (A Millimeter-Wave Second-Order All-Pass Delay Network in BiCMOS, Section II): one npn13G2 whose base and collector are bridged by a series LC tank, with emitter degeneration R1 and gain capacitor C2, collector load R2 and rail decoupling C3. A 3-bit MIM bank across the tank capacitor trims f0. The coil is a lumped element outside the macro, on its la and lb pads, and the benches place it in their fixture with 3 fF of lead on each pad. The macro is drawn whole. One klayout.db script places the five drawn cells and joins them, and every row below is judged on the extraction of that one layout. Emitter followers buffer the input and the output, and every stage is AC-coupled with its own base bias, so no two signal Vbe stack.
+anotau is a 28 GHz second-order all-pass delay section in IHP SG13G2, built as a hard macro for the frequency-to-time stages of a mm-wave front end. Its core is the Rubin-Even single-transistor all-pass network, as used in the SiGe original (A Millimeter-Wave Second-Order All-Pass Delay Network in BiCMOS, Section II): one npn13G2 whose base and collector are bridged by a series LC tank, with emitter degeneration R1 and gain capacitor C2, collector load R2 and rail decoupling C3. A 3-bit MIM bank across the tank capacitor trims f0. The coil is a lumped element outside the macro, on its la and lb pads, and the benches place it in their fixture with 3 fF of lead on each pad. The macro is drawn whole. One klayout.db script places the six drawn cells and joins them, and every row below is judged on the extraction of that one layout. A drawn leaf of supply filters, railf, feeds R2's top and both followers, so that the host's rail and the section's own signal stay apart. Emitter followers buffer the input and the output, and every stage is AC-coupled with its own base bias, so no two signal Vbe stack.
 
 ```
-                 vdd (1.35 to 1.65 V)
+                 vdd (1.35 to 1.65 V), to each stage through railf's own RC
                   |
   in --+--------+ | +--------------------+       +--------+
   50   | infol  |-Cc1->  apcore  Q1       |-core->| outbuf |--> out
@@ -31,41 +31,45 @@ Every figure below is from the sign-off run `signoff run signoff/anotau.toml` of
 
 | Row | Limit | Typical | Worst corner | Netlist |
 |---|---|---|---|---|
-| Delay Q, Q_D | at least 1.0 | 1.97 | 1.62 (slow) | extracted, whole macro |
-| f0 | 26.5 to 29.5 GHz | 27.83 GHz | 27.70 GHz (fast) to 28.22 GHz (slow transistors, fast passives) | extracted, whole macro |
+| Delay Q, Q_D | at least 1.0 | 1.98 | 1.63 (slow) | extracted, whole macro |
+| f0 | 26.5 to 29.5 GHz | 27.75 GHz | 27.75 GHz (typical) to 28.24 GHz (fast) | extracted, whole macro |
 | Trim code chosen | 1 to 6 (project row) | 3 | 1 (fast transistors, slow passives) to 5 (slow transistors, fast passives) | extracted, whole macro |
-| Delay dtau | at least 23 ps | 45.0 ps | 36.8 ps (slow) | extracted, whole macro |
-| Ripple 20 to 36 GHz | at most 2.5 dB | 0.88 dB | 2.15 dB (slow transistors, fast passives) | extracted, whole macro |
+| Delay dtau | at least 23 ps | 45.3 ps | 36.9 ps (slow) | extracted, whole macro |
+| Ripple 20 to 36 GHz | at most 2.5 dB | 0.79 dB | 2.09 dB (slow) | extracted, whole macro |
 | Yield at 1.35 V, 85 C | at least 45 of 50 | 50 of 50 | 50 of 50 (slow and fast too) | extracted, whole macro, 50 fixed-seed mismatch samples |
-| Output noise | at most 3 nV/rtHz | 1.64 nV/rtHz | typical only | extracted, whole macro |
-| Input P1dB at 28 GHz | at least -14 dBm | | -5.8 dBm (slow, measured, gain down 7.2 dB at +4 dBm) | extracted, whole macro |
+| Output noise | at most 3 nV/rtHz | 1.65 nV/rtHz | typical only | extracted, whole macro |
+| Input P1dB at 28 GHz | at least -14 dBm | | -5.8 dBm (slow, measured, gain down 7.3 dB at +4 dBm) | extracted, whole macro |
 | Supply power | at most 22 mW | 14.6 mW | typical only | extracted, whole macro |
-| Largest HBT Vce at 1.65 V | at most 1.5 V | 1.26 V (85 C) | 1.32 V (slow transistors, fast passives, 85 C) | extracted, whole macro |
-| Output ringing after ramp and spike | at most 1 mV | 0.039 mV | 0.064 mV (fast transistors, slow passives) | extracted, whole macro |
-| Bias line ringing | at most 1 mV | 0.0003 mV | 0.0003 mV | extracted, whole macro |
-| Verilog-A model group-delay peak against the transistors | at most 10 % | 0.09 % | 0.73 % (fast) | model against the extracted whole macro |
-| Model's own f0 | 26.5 to 29.5 GHz | 27.81 GHz | 27.68 (fast) to 28.18 GHz (slow transistors, fast passives) | model |
-| Model's own Q_D | at least 1.0 | 1.96 | 1.61 (slow) | model |
-| f0 with the trim pins open, less f0 at code 0 | at most 0.05 GHz | 0.00008 GHz | 0.00009 GHz (slow transistors, fast passives) | extracted, whole macro |
+| Largest HBT Vce at 1.65 V | at most 1.5 V | 1.21 V (85 C) | 1.27 V (slow transistors, fast passives, 85 C) | extracted, whole macro |
+| Output ringing after ramp and spike | at most 1 mV | 0.055 mV | 0.098 mV (fast transistors, slow passives) | extracted, whole macro |
+| Bias line ringing | at most 1 mV | 0.0003 mV | 0.0004 mV (fast transistors, slow passives) | extracted, whole macro |
+| Verilog-A model group-delay peak against the transistors | at most 10 % | 0.23 % | 0.63 % (slow_cold) | model against the extracted whole macro |
+| Model's own f0 | 26.5 to 29.5 GHz | 27.73 GHz | 27.73 (typical) to 28.23 GHz (fast) | model |
+| Model's own Q_D | at least 1.0 | 1.97 | 1.61 (slow) | model |
+| f0 with the trim pins open, less f0 at code 0 | at most 0.05 GHz | 0.00008 GHz | 0.00010 GHz (slow transistors, fast passives) | extracted, whole macro |
+| Rail to out, v(out)/v(vdd), 20 to 36 GHz, every code (project row) | at most -30 dB | -39.6 dB | -35.7 dB (fast) | extracted, whole macro |
+| Signal on the rail, v(vdd)/v(in), 20 to 36 GHz, every code (project row) | at most -40 dB | -45.8 dB | -43.9 dB (fast) | extracted, whole macro |
 
-The untrimmed f0 (code 3) is 27.83 GHz at typical, 28.13 GHz at slow, 27.66 GHz at slow_cold, 28.31 GHz at fast, 29.24 GHz with slow transistors and fast passives, and 26.86 GHz with fast transistors and slow passives. At every corner the best code lies between 1 and 5, so each end of the bank keeps a code to spare. The drawn macro's coil lead and collector wiring lowered f0 by 0.7 GHz, and C1 was re-centred for it (doc/design_notes.rst, Drawn macro lowered f0). With that the slow corner's best code went back from 4 to 3, which raised its Q_D from 1.40 to 1.62.
+The untrimmed f0 (code 3) is 27.75 GHz at typical, 28.07 GHz at slow, 27.61 GHz at slow_cold, 28.24 GHz at fast, 29.10 GHz with slow transistors and fast passives, and 26.85 GHz with fast transistors and slow passives. At every corner the best code lies between 1 and 5, so each end of the bank keeps a code to spare. The drawn macro's coil lead and collector wiring lowered f0 by 0.7 GHz, and C1 was re-centred for it (doc/design_notes.rst, Drawn macro lowered f0). With that the slow corner's best code went back from 4 to 3, which raised its Q_D from 1.40 to 1.62. railf moved f0 by less than a quarter of a step (27.83 to 27.75 GHz at typical), so C1 was left as it was.
 
-The stretch row on dtau (35 ps) is now met at every corner, worst 36.8 ps at slow. The stretch row on ripple (1.5 dB) is missed at slow (2.11 dB) and with slow transistors and fast passives (2.15 dB). The optimization record (doc/optimization.rst) says why no point of its search met both.
+The stretch row on dtau (35 ps) is met at every corner, worst 36.9 ps at slow. The stretch row on ripple (1.5 dB) is missed at slow (2.09 dB) and with slow transistors and fast passives (1.98 dB). The optimization record (doc/optimization.rst) says why no point of its search met both.
+
+The two supply rows take the worst of 20 to 36 GHz and of the eight trim codes, from `benches/supply.py` (an ac source in series with the 1 nH feed for the first, the usual input source for the second). Before railf the rail reached out at -15.0 dB and the signal reached the rail at -31.5 dB at typical. The design notes give every corner before and after, with the path net by net (Supply rows missed by the landed section), and `make supply-paths` prints that path for the tree as it stands.
 
 The plot shows abs(T) and the group delay at the typical corner for trim codes 0, 3 and 7, from the same run, on the extracted whole macro. `make plots` draws it again from the last sign-off run with `doc/plot_response.py`.
 
 ![Response at the typical corner](doc/response_typical.png)
 
-The configuration also holds the project's own rows at every corner: the fit's rms error on the 1 nH feed and on a stiff rail (at most 0.2 dB and 2 degrees, worst 0.18 dB at fast on the stiff rail), the trim steps (0.2 to 1.0 GHz, monotonic, 0.38 to 0.75 GHz here), the best trim code (1 to 6), the iref pin's headroom (at least 0.15 V, worst 0.95 V), the intrinsic Vce of both follower sinks (at least 0.2 V, worst 0.32 V, from the sinks bench, which finds the sinks by their nets in the extracted netlist) and f0, dtau, Q_D and ripple again on the stiff rail. `signoff/pending`, which CI prints, lists the trim bank's two unmet budget rows and the macro's tank wiring budget, which the drawn macro misses (below).
+The configuration also holds the project's own rows at every corner: the fit's rms error on the 1 nH feed and on a stiff rail (at most 0.2 dB and 2 degrees, worst 0.19 dB at fast on both), the trim steps (0.2 to 1.0 GHz, monotonic, 0.38 to 0.75 GHz here), the best trim code (1 to 6), the iref pin's headroom (at least 0.15 V, worst 0.95 V), the intrinsic Vce of both follower sinks (at least 0.2 V, worst 0.29 V, from the sinks bench, which finds the sinks by their nets in the extracted netlist) and f0, dtau, Q_D and ripple again on the stiff rail. `signoff/pending`, which CI prints, lists the trim bank's two unmet budget rows and the macro's tank wiring budget, which the drawn macro misses (below).
 
 ## Hard macro
 
-anotau is one layout, `layout/anotau.py`, which reads the five drawn cells' GDS files and places them as instances, joined by straight metal: bias under infol in the left column, apcore turned over its diagonal so that its coil pads face the top edge, and trim and outbuf in a band above apcore, either side of the collector's riser. No leaf is redrawn there, and the script names each feature it joins by the leaf's own coordinates. The outline is 180.68 by 167.49 um, 30262 um2 against the 40000 um2 row, from `signoff run signoff/macro.toml` of 2026-12-21, which also holds zero DRC errors, an LVS match of the macro and of each leaf, the LEF and the macro's supply power at 1.5 V (14.6 mW at typical, 14.3 to 14.9 mW over typical, slow and fast, extracted, whole macro). That configuration ends SIGNOFF PASS.
+anotau is one layout, `layout/anotau.py`, which reads the six drawn cells' GDS files and places them as instances, joined by straight metal: bias under infol in the left column, apcore turned over its diagonal so that its coil pads face the top edge, trim and outbuf in a band above apcore, either side of the collector's riser, and railf in the column right of apcore, under outbuf. A TopMetal1 bus along the vss rail, under the cells, carries railf's feed to the input follower. railf's feed to R2's top runs on TopMetal1 to apcore's feed pin, and its feed to the output follower meets that cell's strap. No leaf is redrawn there, and the script names each feature it joins by the leaf's own coordinates. The outline is 218.46 by 173.49 um, 37901 um2 against the 40000 um2 row, from `signoff run signoff/macro.toml` of 2026-12-21, which also holds zero DRC errors, an LVS match of the macro and of each leaf, the LEF and the macro's supply power at 1.5 V (14.6 mW at typical, 14.3 to 14.9 mW over typical, slow and fast, extracted, whole macro). That configuration ends SIGNOFF PASS.
 
 | Pin | Edge | Metal | Place (um from the lower left corner) | DC level at typical |
 |---|---|---|---|---|
-| in | left | TopMetal2, 2 um wide | y = 154.56 | none inside the macro, AC-coupled |
-| out | right | TopMetal2, 2 um wide | y = 154.56, level with in | 0.59 V, follower output |
+| in | left | TopMetal2, 2 um wide | y = 160.56 | none inside the macro, AC-coupled |
+| out | right | TopMetal2, 2 um wide | y = 160.56, level with in | 0.58 V, follower output |
 | la | top | TopMetal2, 4 um pad | x = 83.06 | 1.15 V, Q1's base |
 | lb | top | TopMetal2, 4 um pad | x = 99.06, 16 um from la | 1.15 V through the coil |
 | iref | top | Metal3, 0.4 um | x = 1.60 | 0.38 V, 200 uA into the pin |
@@ -73,7 +77,7 @@ anotau is one layout, `layout/anotau.py`, which reads the five drawn cells' GDS 
 | vdd | bottom | TopMetal1 rail, 6 um, the whole width | y = 0 to 6 | 1.35 to 1.65 V |
 | vss | bottom | TopMetal1 rail, 6 um, the whole width | y = 7.64 to 13.64 | 0 V, every cell's vss and the substrate |
 
-Two macros placed side by side join out to in by abutment. The coil lands on la and lb, and no rail runs under them. The rails carry the pins along their whole length, so tie them to your grid along it. The bias line vt runs as one Metal4 trace from bias to the four taps, with a Metal3 dip under apcore's vss plate, away from la, lb and the collector. The vss drop from each sink's emitter to Qr's is a hand figure in the script, via cuts counted: 0.52 mV for the input sinks and 0.13 mV for the output sinks, with Qr returning on its own line to the top of the input follower's strap.
+Two macros placed side by side join out to in by abutment. The coil lands on la and lb, and no rail runs under them. The rails carry the pins along their whole length, so tie them to your grid along it. The bias line vt runs as one Metal4 trace from bias to the four taps, with a Metal3 dip under apcore's vss plate, away from la, lb and the collector. The vss drop from each sink's emitter to Qr's is a hand figure in the script, via cuts counted: 0.52 mV for the input sinks and 0.12 mV for the output sinks, with Qr returning on its own line to the top of the input follower's strap.
 
 The macro's wiring adds 3.3 fF to lb beyond apcore's own pad and 6.5 fF to the collector net, from the extracted netlist, against the plan's 2 and 5 fF. The lead from apcore's lb pad must cross the 28 um band that holds trim to reach the top edge, and the collector must cross Ctop's plate. C1 takes up the difference, and every row is met, so the budget stands in the pending list with the two floorplans drawn (doc/design_notes.rst, Tank wiring over the plan's budget).
 
@@ -94,7 +98,7 @@ Neither the GDS nor the LEF is committed. The symbol has no schematic of its own
 
 ## Drawn cells
 
-The five active cells are drawn by one short klayout.db script each (`layout/`), from the kit's PCells with the sizes read from the cell's SPICE file, so new values need no edit of a script. `make layout` writes them to `build/gds/`. Each has its own configuration of kind analog at the typical, slow and fast corners, with zero DRC errors and an LVS match required, an area row and one electrical row on the block alone. Figures are from `signoff run signoff/CELL.toml` of 2026-12-21 on this tree, on the extracted cell. The coil stays outside, and the hard macro above joins the five cells.
+The five active cells and the supply filters are drawn by one short klayout.db script each (`layout/`), from the kit's PCells with the sizes read from the cell's SPICE file, so new values need no edit of a script. `make layout` writes them to `build/gds/`. Each has its own configuration of kind analog at the typical, slow and fast corners, with zero DRC errors and an LVS match required, an area row and one electrical row on the block alone. Figures are from `signoff run signoff/CELL.toml` of 2026-12-21 on this tree, on the extracted cell. The coil stays outside, and the hard macro above joins the six cells.
 
 | Cell | Area (limit) | Row on the block alone | Typical | Worst corner |
 |---|---|---|---|---|
@@ -104,6 +108,7 @@ The five active cells are drawn by one short klayout.db script each (`layout/`),
 | trim | 1312 um2 (1500 um2) | added tank loss at code 7, at most 3 ohm | 9.88 ohm, unmet | 14.7 ohm (slow) |
 | trim | | stray capacitance to vss at code 0, at most 10 fF | 18.5 fF, unmet | 19.5 fF (slow) |
 | outbuf | 2041 um2 (2500 um2) | gain at 28 GHz into the load copy, at least -2 dB | -0.80 dB | -1.12 dB (slow) |
+| railf | 7656 um2 (8000 um2) | rail to R2's top feed at 20 GHz, loaded by apcore's own 10 ohm and Ctop, at most -15 dB | -20.0 dB | -18.6 dB (fast) |
 
 The trim bank's two rows hold the plan's budgets, which the bank widened for the passive crossings cannot meet with the sg13_lv_nmos switch. The switch alone was characterised (`make switch`, doc/switch.rst), and the design notes derive from it the least loss and stray that any bank of this switch can reach with the range the crossings need: both budgets are out of reach at slow. Four attempts are recorded in doc/trim_attempts/, and each row names them as out of reach in `signoff/trim.toml`, so `signoff run signoff/trim.toml` ends SIGNOFF OPEN with both rows printed as unmet.
 
@@ -113,9 +118,9 @@ Emitter returns use via arrays, and the scripts' comments give the vss drop by h
 |---|---|---|
 | ![bias](doc/layout_bias.png) | ![infol](doc/layout_infol.png) | ![apcore](doc/layout_apcore.png) |
 
-| trim | outbuf |
-|---|---|
-| ![trim](doc/layout_trim.png) | ![outbuf](doc/layout_outbuf.png) |
+| trim | outbuf | railf |
+|---|---|---|
+| ![trim](doc/layout_trim.png) | ![outbuf](doc/layout_outbuf.png) | ![railf](doc/layout_railf.png) |
 
 `doc/plot_layout.py` draws the pictures from the GDS of `make layout`.
 
@@ -123,7 +128,7 @@ Emitter returns use via arrays, and the scripts' comments give the vss drop by h
 
 You need the machine's `signoff` command, ngspice, OpenVAF, KLayout with its Python module in `$PYTHON_EXE`, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
 
-On a fresh machine these two commands do all the set-up. The first draws the five cells and the macro, writes the macro's LEF and simulates the whole macro at the typical corner on its extracted layout (trim search, fit and noise), and the second runs the tests of the measurement code and of the symbol's pin order:
+On a fresh machine these two commands do all the set-up. The first draws the six cells and the macro, writes the macro's LEF and simulates the whole macro at the typical corner on its extracted layout (trim search, fit and noise), and the second runs the tests of the measurement code and of the symbol's pin order:
 
 ```
 make channel
@@ -134,11 +139,12 @@ make test
 
 | Configuration | Time |
 |---|---|
-| signoff/anotau.toml, every row at six corners on the whole extracted macro | 10 min 44 s |
-| signoff/macro.toml, DRC, LVS, LEF, outline and power | 14 s |
+| signoff/anotau.toml, every row at six corners on the whole extracted macro | 11 min 38 s |
+| signoff/macro.toml, DRC, LVS, LEF, outline, power and the trim-pin fault | 15 s |
+| signoff/railf.toml | 10 s |
 | signoff/bias.toml, infol.toml, apcore.toml, trim.toml, outbuf.toml | 8 to 14 s each, 51 s in all |
 
-With the set-up, the tests and the layouts, a whole CI run takes about 13 minutes.
+With the set-up, the tests and the layouts, a whole CI run takes about 14 minutes.
 
 To run one bench at one corner while you work, give the bench and the corner:
 
@@ -146,9 +152,9 @@ To run one bench at one corner while you work, give the bench and the corner:
 make stability CORNER=slow
 ```
 
-The benches are `ac`, `p1db`, `model`, `power`, `sinks`, `vce` and `stability`, and the corners are `typical`, `slow`, `slow_cold`, `fast`, `slow_fast_passives` and `fast_slow_passives`.
+The benches are `ac`, `p1db`, `model`, `power`, `sinks`, `supply`, `vce` and `stability`, and the corners are `typical`, `slow`, `slow_cold`, `fast`, `slow_fast_passives` and `fast_slow_passives`.
 
-Four long runs stay outside CI, and their results are recorded in `doc/`:
+Five long runs stay outside CI, and their results are recorded in `doc/`:
 
 | Command | What it does | Record |
 |---|---|---|
@@ -156,6 +162,7 @@ Four long runs stay outside CI, and their results are recorded in `doc/`:
 | `make crossings` | the ac, power and stability benches at the six crossings | doc/crossings.rst |
 | `make pulses` | frequency-coded tone bursts through the Verilog-A model, one section and a cascade of four, and a short record on the extracted transistors at typical | doc/pulses.rst |
 | `make switch` | one sg13_lv_nmos trim switch alone at typical, slow and fast: on-resistance and off capacitance at 28 GHz | doc/switch.rst |
+| `make supply-paths` | the supply bench at typical and slow, then v(net)/v(vdd) at 28 GHz for each net from railf's feeds to out | doc/design_notes.rst |
 
 The optimizer is not run on the drawn macro, whose extraction is flat, so the leaf values it edits would not reach the netlist. It stops with a message unless it runs on the schematic, and a schematic run now carries no inter-cell wiring at all, because the three wire estimates are gone from circuit/anotau.spice. The records of its earlier runs on the extracted core stand.
 
@@ -163,12 +170,12 @@ The optimizer is not run on the drawn macro, whose extraction is flat, so the le
 
 | Path | Contents |
 |---|---|
-| circuit/ | one block a file: bias, infol, apcore, coil, trim, outbuf, the macro anotau (ports la and lb for the coil) and its xschem symbol |
-| layout/ | the klayout.db scripts of bias, infol, apcore, trim, outbuf and the macro, the LEF writer, and the PCell loader and drawing helpers they share |
+| circuit/ | one block a file: bias, infol, apcore, coil, trim, outbuf, railf, the macro anotau (ports la and lb for the coil) and its xschem symbol |
+| layout/ | the klayout.db scripts of bias, infol, apcore, trim, outbuf, railf and the macro, the LEF writer, and the PCell loader and drawing helpers they share |
 | model/ | the Verilog-A model of one section, compiled by OpenVAF in each run's folder |
-| benches/ | ngspice decks, the fixture they share (with the coil and its leads), the ac, p1db, model and sinks commands, each drawn cell's own bench and the trim switch bench |
+| benches/ | ngspice decks, the fixture they share (with the coil and its leads), the ac, p1db, model, sinks and supply commands, each drawn cell's own bench and the trim switch bench |
 | anotau/ | the all-pass fit, ripple, group delay, noise average, trim-code selection, tone amplitude, compression point and the netlist search that finds the sinks |
-| scripts/ | the optimizer, the crossing runs with their configuration, the pulse records and the trim switch's configuration |
+| scripts/ | the optimizer, the crossing runs with their configuration, the pulse records, the trim switch's configuration and the supply path print |
 | tests/ | pytest tests of that code and of the symbol's pin order, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the channel's rows, the macro, each drawn cell), the locked limits and the pending list |
 | doc/ | the datasheet with its table and plot generators, the design review table, the design notes, the optimization, crossing, pulse and switch records, the trim bank's attempt records and the plot scripts |
