@@ -178,7 +178,7 @@ Supply rows missed by the landed section
 ----------------------------------------
 The section as first drawn let the rail through to its output and put its own signal on the rail. The supply bench (``benches/supply.py``, a source in series with the 1 nH feed for v(out)/v(vdd), the usual input source for v(vdd)/v(in), each the worst over 20 to 36 GHz and the eight codes) gave the figures below on the previous macro, which has no railf (commit a6079ba with this bench added, ``signoff sim signoff/anotau.toml supply --corner CORNER --samples 0``, extracted, whole macro). R2's top filter (10 ohm, 2.5 pF) passed the rail to R2's top at -13 dB and on to the collector and the output follower, the output follower's collector sat on vdd, and the input follower's collector RC passed its signal current to the rail at about -12 dB.
 
-railf now filters three supplies ahead of the cells' own (circuit/railf.spice): R2's top through 23 ohm and 3.0 pF ahead of apcore's Rtop and Ctop, whose feed end is a new apcore pin, and the whole input and output followers through 6.5 ohm with 3.8 pF and 2.4 pF. The MIMs were sized at the corners with wcs capacitors (slow, slow_cold and fast transistors with slow passives). The DC drops at typical are 53 mV on R2's top, 27 mV on the input follower, which comes off its sink's Vce, and 16 mV on the output follower. Q1's Vbc at slow_cold is -0.02 V idle, by an operating point on the extracted macro at code 3. The figures after are from the sign-off run of 2026-12-21 on commit e5fd2db (``signoff run signoff/anotau.toml``, extracted, whole macro).
+railf now filters three supplies ahead of the cells' own (circuit/railf.spice): R2's top through 23 ohm and 3.0 pF ahead of apcore's Rtop and Ctop, whose feed end is a new apcore pin, and the whole input and output followers through 6.5 ohm with 3.8 pF and 2.4 pF. The MIMs were sized at the corners with wcs capacitors (slow, slow_cold and fast transistors with slow passives). The DC drops at typical are 53 mV on R2's top, 27 mV on the input follower, which comes off its sink's Vce, and 16 mV on the output follower. Q1's Vbc at slow_cold is -0.02 V idle, by an operating point on the extracted macro at code 3. The figures after are from the sign-off run of 2026-12-21 on commit 49902ec (``signoff run signoff/anotau.toml``, extracted, whole macro).
 
 .. list-table::
    :header-rows: 1
