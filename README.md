@@ -135,16 +135,16 @@ make channel
 make test
 ```
 
-`bash .ci/run` is what CI runs: the tests, the layouts, then `signoff run` on every configuration in `signoff/`, then the pending list. It checks that xschem is installed and stops with a message if not, because the symbol's test needs it. Each configuration's time on 8 cores, from its run of 2026-12-21 on this tree:
+`bash .ci/run` is what CI runs: the tests, the layouts, then `signoff run` on every configuration in `signoff/`, then the pending list. It checks that xschem is installed and stops with a message if not, because the symbol's test needs it. Each configuration's time on 8 cores, from the CI run of 2026-12-21 on this tree (`bash .ci/run` on a clean clone with an empty HOME):
 
 | Configuration | Time |
 |---|---|
-| signoff/anotau.toml, every row at six corners on the whole extracted macro | 11 min 38 s |
-| signoff/macro.toml, DRC, LVS, LEF, outline, power and the trim-pin fault | 15 s |
-| signoff/railf.toml | 10 s |
-| signoff/bias.toml, infol.toml, apcore.toml, trim.toml, outbuf.toml | 8 to 14 s each, 51 s in all |
+| signoff/anotau.toml, every row at six corners on the whole extracted macro | 11 min 44 s |
+| signoff/macro.toml, DRC, LVS, LEF, outline, power and the trim-pin fault | 14 s |
+| signoff/railf.toml | 9 s |
+| signoff/bias.toml, infol.toml, apcore.toml, trim.toml, outbuf.toml | 7 to 10 s each, 40 s in all |
 
-With the set-up, the tests and the layouts, a whole CI run takes about 14 minutes.
+With the set-up, the tests and the layouts, the whole CI run took 13 min 32 s.
 
 To run one bench at one corner while you work, give the bench and the corner:
 
