@@ -324,4 +324,4 @@ The first filters followed the plan's candidates, R2's top and the output follow
 
 Stability bench events could not come much closer
 -------------------------------------------------
-The stability bench simulates 255 ns at a 5 ps step, about 100 s a corner on this machine. Bringing the ramp, dip, reference step and spike closer together was tried on the extracted macro with railf. The output has a slow tail after each event. To move less than 0.2 mV in 5 ns, a fifth of the ringing row, it needs about 80 ns after the ramp at slow_cold and 55 ns after the dip at typical and fast, and a step closer than 50 ns to the spike lets the step's tail into the 40 ns ringing window. A version tuned at typical alone (events at 75, 115 and 165 ns) left 0.59 mV of motion before the dip at slow and 0.72 mV at slow_cold, and was dropped. The bench now ramps in 10 ns and puts the dip, the step and the spike at 90, 145 and 195 ns (250 ns in all), and its log prints the peak-to-peak of out and vt in the 5 ns before each event. The ringing figures match the previous deck's within 0.0004 mV at typical, slow and fast, and its settling is better at every corner compared. At fast transistors with slow passives out still moves 0.36, 0.22 and 0.21 mV in the 5 ns before the dip, the step and the spike, against 1.18, 0.23 and 0.20 mV with the previous deck on the same netlist. The saving in time is small, and CI stays well inside its bound on 8 cores (README).
+The stability bench simulates 255 ns at a 5 ps step, about 100 s a corner on this machine. Bringing the ramp, dip, reference step and spike closer together was tried on the extracted macro with railf. The output has a slow tail after each event. To move less than 0.2 mV in 5 ns, a fifth of the ringing row, it needs about 80 ns after the ramp at slow_cold and 55 ns after the dip at typical and fast, and a step closer than 50 ns to the spike lets the step's tail into the 40 ns ringing window. A version tuned at typical alone (events at 75, 115 and 165 ns) left 0.59 mV of motion before the dip at slow and 0.72 mV at slow_cold, and was dropped. The bench now ramps in 10 ns and puts the dip, the step and the spike at 90, 145 and 195 ns (250 ns in all), and its log prints the peak-to-peak of out and vt in the 5 ns before each event. The ringing figures match the previous deck's within 0.0004 mV at typical, slow and fast. Before the dip out moves less than with the previous deck at every corner compared (0.02 to 0.36 mV against 0.14 to 1.18 mV at typical, slow, fast and fast transistors with slow passives), and before the step and the spike it moves as much as before, within 0.01 mV, or less. At fast transistors with slow passives out still moves 0.36, 0.22 and 0.21 mV in the 5 ns before the dip, the step and the spike, against 1.18, 0.23 and 0.20 mV with the previous deck on the same netlist. The saving in time is small, and CI stays well inside its bound on 8 cores (README).
