@@ -22,13 +22,15 @@ FEEDS = {"": "1n", "_stiff": "1p"}
 F0_MIN, F0_MAX, DTAU_MIN = 26.5e9, 29.5e9, 23e-12
 
 
+def code_lines(code):
+    """The fixture's trim bits for a code, one alterparam each, bit0 the LSB."""
+    return [f"alterparam bit{bit}={(code >> bit) & 1}" for bit in range(3)]
+
+
 def code_block(feed, suffix, code, noise):
-    bits = [(code >> bit) & 1 for bit in range(3)]
     lines = [
         f"alterparam lfeed={feed}",
-        f"alterparam bit0={bits[0]}",
-        f"alterparam bit1={bits[1]}",
-        f"alterparam bit2={bits[2]}",
+        *code_lines(code),
         "reset",
         "ac lin 161 10g 50g",
         "let t = v(out)/v(in)",
@@ -48,9 +50,7 @@ def open_pins_block(feed):
     """Trim drivers at code 7, then cut off: the bank's pull-downs alone set the code."""
     return [
         f"alterparam lfeed={feed}",
-        "alterparam bit0=1",
-        "alterparam bit1=1",
-        "alterparam bit2=1",
+        *code_lines(7),
         "reset",
         "alter rt0 = 1e12",
         "alter rt1 = 1e12",

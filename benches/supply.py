@@ -9,7 +9,7 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 from anotau.allpass import MeasurementError, peak_db, read_wrdata
 
 import spice
-from ac import print_figures
+from ac import code_lines, print_figures
 
 CODES = range(8)
 
@@ -18,11 +18,8 @@ CODES = range(8)
 # for v(out)/v(vdd), then the input source for v(vdd)/v(in). Each figure is the
 # worst over the band and the eight codes, so it holds at any code the trim picks.
 def code_block(code):
-    bits = [(code >> bit) & 1 for bit in range(3)]
     return [
-        f"alterparam bit0={bits[0]}",
-        f"alterparam bit1={bits[1]}",
-        f"alterparam bit2={bits[2]}",
+        *code_lines(code),
         "reset",
         # the rail: source in series with the feed, input source off
         "alter @vsup[acmag] = 1",
