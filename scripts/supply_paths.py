@@ -5,10 +5,12 @@ import math
 import os
 import pathlib
 import re
-import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spice  # noqa: E402
 
 # nets of the extracted macro, from the rail inwards, with their names in the netlist
 NETS = [
@@ -63,30 +65,20 @@ def main():
     present = [(label, name) for label, name in NETS if re.search(rf"\s{name}(\s|$)", macro)]
     print(f"supply paths: {len(present)} of {len(NETS)} nets found in {run}", flush=True)
 
-    folder = arguments.out
-    folder.mkdir(parents=True, exist_ok=True)
-    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    init = "".join(f"osdi '{models / name}'\n" for name in OSDI)
-    (folder / ".spiceinit").write_text(init)
-    (folder / "paths.sp").write_text(deck(run, [name for _, name in present], arguments.frequency,
-                                          arguments.code))
-    result = subprocess.run(["ngspice", "-b", "paths.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "paths.log").write_text(log)
-    if result.returncode != 0 or "Error" in log:
-        raise SystemExit(f"supply paths: ngspice failed, see {folder / 'paths.log'}")
+    env = {"SIGNOFF_DIR": str(arguments.out), "PDK_ROOT": os.environ["PDK_ROOT"]}
+    text = deck(run, [name for _, name in present], arguments.frequency, arguments.code)
+    try:
+        _, log = spice.run(text, "paths", env)
+        values = {name: spice.measured(log, f"g_{name}") for _, name in present + [("out", "out")]}
+    except spice.SimulationError as error:
+        raise SystemExit(f"supply paths: {error}")
 
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"\s*g_(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
     frequency = f"{arguments.frequency[:-1]} {arguments.frequency[-1].upper()}Hz"
     print(f"| net, v(net)/v(vdd) at {frequency}, code {arguments.code} | dB |")
     print("|---|---|")
     for label, name in present + [("out", "out")]:
-        if name not in values or not math.isfinite(values[name]):
-            raise SystemExit(f"supply paths: no figure for {name}")
+        if not math.isfinite(values[name]):
+            raise SystemExit(f"supply paths: {name} is not finite")
         print(f"| {label} | {values[name]:.1f} |")
 
 
