@@ -10,9 +10,11 @@ VENV := .venv
 CONFIG := signoff/anotau.toml
 CORNER ?= typical
 BENCHES := ac p1db model power sinks supply vce stability
+# the pair of a section and its eqamp, in the chain's configuration
+PAIR_BENCHES := pair pair_power pair_vce pair_stability
 DRAWN := bias infol apcore trim outbuf railf
 
-.PHONY: setup channel test signoff pending plots datasheet layout optimize-schematic crossings pulses switch supply-paths $(BENCHES)
+.PHONY: setup channel test signoff pending plots datasheet layout optimize-schematic crossings pulses switch supply-paths $(BENCHES) $(PAIR_BENCHES)
 
 setup: $(VENV)/.installed
 
@@ -50,9 +52,13 @@ datasheet: setup
 $(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --out build/bench_$@_$(CORNER)
 
+# one pair bench at one corner, for example: make pair CORNER=slow
+$(PAIR_BENCHES): setup layout
+	signoff sim signoff/chain.toml $@ --corner $(CORNER) --samples 0 --out build/bench_$@_$(CORNER)
+
 # drawn cells, written to build/gds by their klayout.db scripts, and the
 # macro that places them, with its LEF abstract
-layout: $(DRAWN:%=build/gds/%.gds) build/gds/anotau.gds build/lef/anotau.lef
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/anotau.gds build/lef/anotau.lef build/gds/eqamp.gds
 
 build/gds/%.gds: layout/%.py layout/kit.py circuit/%.spice
 	$(PYTHON_EXE) layout/$*.py
