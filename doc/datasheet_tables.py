@@ -15,7 +15,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = "anotau"
-CELLS = ["macro", "railf", "bias", "infol", "apcore", "trim", "outbuf"]
+CELLS = ["macro", "railf", "bias", "infol", "apcore", "trim", "outbuf", "eqamp"]
+# the pair of a section and its eqamp, both from their extracted layouts
+PAIR = "chain"
 # the macro's own configuration judges the whole drawn macro, the others a cell alone
 WHOLE_MACRO = {CHANNEL, "macro"}
 CODES = range(8)
@@ -117,7 +119,9 @@ def rows_of(name):
             # mark what made the figure
             # The channel's netlist word in values.csv is not used, because signoff calls a run with
             # some cells drawn and some not "schematic".
-            if name not in WHOLE_MACRO:
+            if name == PAIR:
+                mark = "extracted pair"
+            elif name not in WHOLE_MACRO:
                 mark = "extracted cell"
             elif source == "model":
                 mark = "model vs extracted macro" if quantity in MODEL_AGAINST_EXTRACTED else "model"
@@ -517,10 +521,12 @@ def main():
     # collect the rows in datasheet order
     channel, corners = rows_of(CHANNEL)
     cells = [row for cell in CELLS for row in rows_of(cell)[0]]
+    pair = rows_of(PAIR)[0]
     rows = ([row for row in channel if row.origin == "locked" and not row.stretch]
             + [row for row in channel if row.origin == "project" and not row.stretch]
             + [row for row in cells if not row.stretch]
-            + [row for row in channel + cells if row.stretch])
+            + [row for row in pair if not row.stretch]
+            + [row for row in channel + cells + pair if row.stretch])
 
     lines, values = row_lines(rows, args.signoff)
     trim = trim_figures(args.signoff, list(corners), values[CHANNEL]["f0"])
@@ -543,6 +549,7 @@ def main():
            "given as the count of samples that pass. " if samples else "")
         + "Extracted macro means the whole hard macro simulated from its extracted layout, the drawn wiring "
           "between its cells included. The drawn cells' own rows are simulated on the extracted cell alone. "
+          "Extracted pair means the extracted macro followed by the extracted eqamp. "
           "A figure marked model vs extracted macro compares the model's "
           "group-delay peak with the extracted macro's at the same corner. Note that the sign-off tool's own "
           "table labels the channel's runs schematic, because the coil, which stays outside the macro, is a schematic cell.\n\n"

@@ -325,3 +325,39 @@ The first filters followed the plan's candidates, R2's top and the output follow
 Stability bench events could not come much closer
 -------------------------------------------------
 The stability bench simulates 255 ns at a 5 ps step, about 100 s a corner on this machine. Bringing the ramp, dip, reference step and spike closer together was tried on the extracted macro with railf. The output has a slow tail after each event. To move less than 0.2 mV in 5 ns, a fifth of the ringing row, it needs about 80 ns after the ramp at slow_cold and 55 ns after the dip at typical and fast, and a step closer than 50 ns to the spike lets the step's tail into the 40 ns ringing window. A version tuned at typical alone (events at 75, 115 and 165 ns) left 0.59 mV of motion before the dip at slow and 0.72 mV at slow_cold, and was dropped. The bench now ramps in 10 ns and puts the dip, the step and the spike at 90, 145 and 195 ns (250 ns in all), and its log prints the peak-to-peak of out and vt in the 5 ns before each event. The ringing figures match the previous deck's within 0.0004 mV at typical, slow and fast. Before the dip out moves less than with the previous deck at every corner compared (0.02 to 0.36 mV against 0.14 to 1.18 mV at typical, slow, fast and fast transistors with slow passives), and before the step and the spike it moves as much as before, within 0.01 mV, or less. At fast transistors with slow passives out still moves 0.36, 0.22 and 0.21 mV in the 5 ns before the dip, the step and the spike, against 1.18, 0.23 and 0.20 mV with the previous deck on the same netlist. The saving in time is small, and CI stays well inside its bound on 8 cores (README).
+
+Equalizing amplifier short of the pair's gain
+---------------------------------------------
+The plan gives the eqamp about 10.5 to 14.5 dB at 28 GHz over its four codes at about 4 mA, enough to bring the section back to 0 dB. A single common-emitter stage at that current cannot reach it into the next section's input. The bound bench (``signoff sim signoff/eqamp.toml bound --corner CORNER``, which no row uses, so CI does not run it) drives Q1 as drawn with no degeneration at all, its emitter on an ideal 4.2 mA sink and an ideal RF short, from 25 ohm through the 1 pF input MIM into the extracted load copy. With the eqamp's 110 ohm load it gives 13.8 dB at 28 GHz at typical, 11.7 dB at slow and 15.9 dB at fast, falling 2.3, 2.8 and 1.9 dB from 20 to 36 GHz. A third more load adds about 1.2 dB and 0.7 dB more fall. Four npn13G2 emitters have 7.1 ohm of emitter resistance beside 6.3 ohm of re at 4.1 mA, and the next section's input (34 fF) with the collector's own capacitance holds the load's corner near 30 GHz.
+
+In the pair the section loses 13.4 dB at typical and 15.9 dB at slow at 28 GHz. At typical that is 0.8 dB more than with its own load copy (-12.6 dB at code 3), because the eqamp's input is heavier than the next section's. Every gain code and any tilt must come out of the bound, so the top code lands about 4 dB under it. The chain's sign-off run (``signoff run signoff/chain.toml``, 2026-12-21, extracted macro and eqamp) gives the pair -3.76 dB at typical, -8.05 dB at slow and -0.90 dB at fast at gain code 3, with 2.83, 4.97 and 1.10 dB of ripple. Three earlier ladders on the schematic eqamp (doc/eqamp_attempts/pair_1_first_cut.rst to pair_3_long_emitter.rst) gave -2.5 to -2.9 dB at typical. Meeting the pair rows needs about 4 dB more at typical and 8 dB more at slow, for example a second stage or about twice the current, which the eqamp's 6.5 mW row does not allow. The pair's gain, ripple and code rows stand in the pending list.
+
+Gain steps shrank at slow
+-------------------------
+Each added code branch lifts the gain less than the last, and at slow Q1's larger emitter and base resistance and the switches' parasitics weigh more, so the top steps shrink there. The first ladder, with each branch a MIM, an rppd and a switch to vss, gave 0.61 dB at slow extracted against the eqamp's 0.8 dB row, because each open switch's drain junction and 30 to 64 fF of switch-node wiring still passed part of its branch. A third branch that conducts only at code 3 makes up part of the top step. Moving the switches to the emitter end (each open branch then hangs on its switch's Cds) raised the top code's gain by 1.7 dB on the schematic, but the smallest step at slow stayed at 0.58 to 0.59 dB extracted. With ideal 1 ohm switches the slow steps would be 1.33 dB and more, and driving the gates at 1.35 V instead of the slow corner's 1.08 V gives only 0.64 dB. The row stands in the pending list with its three attempts (doc/eqamp_attempts/step_1_switches_at_vss.rst to step_3_switches_at_emitter.rst).
+
+iref pin near 1 V
+-----------------
+The eqamp's iref pin sits on Qr's collector, at Vbe plus Ir Rr, 1.01 V at typical in the pair. The fixture's PMOS mirror (10 um by 1 um) needs 1.16 V of Vsg at slow, so its output left saturation and fed less than 200 uA, and a first cut of the eqamp ran at 2.9 mA instead of 3.5 mA. The eqamp's benches and the pair fixture feed iref from a mirror four times wider, which stays saturated. The chain's reference must likewise source 200 uA into about 1.0 V at 1.35 V.
+
+Eqamp's signal on the rail
+--------------------------
+The pair bench measures v(vdd)/v(in) on the 1 nH feed at the chosen codes, once with the eqamp on the shared rail and once with the eqamp fed from a stiff source of its own, so that only the section puts signal on the rail. The eqamp's load top has its own 15 ohm and 2.2 pF, which returns its signal current about 12.6 dB down at 20 GHz by hand. The figures are the peak over 20 to 36 GHz at trim code 3 and gain code 3, from the chain's sign-off run (extracted macro and eqamp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eqamp on the shared rail
+     - Eqamp on a rail of its own
+   * - typical
+     - -44.6 dB
+     - -44.9 dB
+   * - slow
+     - -47.5 dB
+     - -47.0 dB
+   * - fast
+     - -41.7 dB
+     - -42.9 dB
+
+The eqamp adds at most 1.2 dB (fast), and at slow its branches lower the rail's impedance a little. Note that the section's own row (signal_on_rail, at most -40 dB, the worst of eight codes) is judged with the load copy on out, not the eqamp.

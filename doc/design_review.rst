@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading and hand calculation only. A second reading of the plan and the specification added the cases DR12 to DR14, a review of the first landing DR15 to DR18, a review of the revised plan DR19 to DR23, a review of the second landing and the hard-macro plan DR24 to DR30, and a review of the third landing and of the supply and chain plan DR31 to DR38. The plan splits the work after DR30 into four items, in this order: the supply rows with railf and the redrawn macro; the eqamp and the pair; refs, the ports and the drawn chain; the remaining chain rows, the chain's model and its fault. The last column of DR31 to DR38 names the item that covers each case, and only the first item is built. The table gives each failing case, its severity, the fix as built and the run or test that now covers it. "Sign-off run" means ``signoff run signoff/anotau.toml``, which CI runs on every landing. It now simulates the whole hard macro from its extracted layout, inter-cell wiring included, and the coil from its schematic in the bench fixture. "Macro run" means ``signoff run signoff/macro.toml``, the macro's own configuration (DRC, LVS and LEF of the macro and its five leaves, its outline and its supply power).
+The architecture was reviewed before any design work, by reading and hand calculation only. A second reading of the plan and the specification added the cases DR12 to DR14, a review of the first landing DR15 to DR18, a review of the revised plan DR19 to DR23, a review of the second landing and the hard-macro plan DR24 to DR30, and a review of the third landing and of the supply and chain plan DR31 to DR38. The plan splits the work after DR30 into four items, in this order: the supply rows with railf and the redrawn macro; the eqamp and the pair; refs, the ports and the drawn chain; the remaining chain rows, the chain's model and its fault. The last column of DR31 to DR38 names the item that covers each case, and the first two items are built. "Chain run" means ``signoff run signoff/chain.toml``, the pair of the extracted macro and the extracted eqamp, and "eqamp run" ``signoff run signoff/eqamp.toml``, the eqamp alone, both of 2026-12-21. The table gives each failing case, its severity, the fix as built and the run or test that now covers it. "Sign-off run" means ``signoff run signoff/anotau.toml``, which CI runs on every landing. It now simulates the whole hard macro from its extracted layout, inter-cell wiring included, and the coil from its schematic in the bench fixture. "Macro run" means ``signoff run signoff/macro.toml``, the macro's own configuration (DRC, LVS and LEF of the macro and its five leaves, its outline and its supply power).
 
 .. list-table::
    :header-rows: 1
@@ -165,13 +165,13 @@ The architecture was reviewed before any design work, by reading and hand calcul
    * - DR31
      - serious
      - A chain with no eqamp after its fourth section would give about -16 dB of S21 at typical and -27 dB at slow against the -10 dB row, and would pass the last section's fall across the band on to the chain's ripple.
-     - Planned: four pairs, an eqamp after every section, refs with nine outputs, and the chain's power row at 100 mW with its sum written out. Not built.
-     - The chain's S21 and ripple rows at typical, slow and fast, in the last item. refs and its nine outputs come in the third item.
+     - The eqamp is built and drawn (circuit/eqamp.spice, 5760 um^2), and the chain's configuration starts with one pair, a section and its eqamp. The four pairs, refs with nine outputs and the chain's power row are not built. On the pair the eqamp falls short: -3.76 dB at typical and -8.05 dB at slow at the top gain code, so four such pairs would still miss the S21 row (design notes, Equalizing amplifier short of the pair's gain).
+     - The pair rows of the chain run (gain, ripple, steps, code) at typical, slow and fast. The chain's S21 and ripple rows come in the last item.
    * - DR32
      - serious
      - A gain set by a resistor ratio is the same at every corner, while the section's gain at 28 GHz spans -9.1 to -15.6 dB over the six corners, so a pair window of -2 to +1 dB could not hold while the eqamp's own gain row passed.
-     - Planned: a 2-bit static gain code in the eqamp, chosen like the trim code and shared along the chain, the pair's gain within -0.75 to +0.75 dB at the best gain code, and steps of 0.8 to 1.5 dB. Not built.
-     - The pair rows in signoff/chain.toml and the eqamp's step row, in the second item.
+     - The eqamp has a 2-bit static gain code (g0, g1, open pins give code 0) that switches three series-RC branches onto Q1's emitter, and the pair bench chooses it after the trim code. The pair rows are set as planned. The code spans 3.2 dB at typical, in steps of 0.82 to 1.43 dB on the eqamp alone, but the smallest step is 0.59 dB at slow, and the pair's gain misses its window at every corner, because the eqamp is 4 dB short of gain at typical. Both stand in the pending list with three recorded attempts each (doc/eqamp_attempts/).
+     - The eqamp run's step row at typical, slow and fast, and the chain run's pair rows.
    * - DR33
      - serious
      - One biquad fitted to four sections in a row needs a Q_D near 7 to match about 166 ps, so the fit would fail its error row or move delay into tau0, and the chain's dtau row would follow the fit.
@@ -190,8 +190,8 @@ The architecture was reviewed before any design work, by reading and hand calcul
    * - DR36
      - minor
      - The drafted chain fault (the fourth section fed from the far end of the feed) gives that section a stiffer supply, which improves the isolation row, and a patch of the drawn chain's schematic reaches LVS only.
-     - Planned: the pair's fault is a size slip in circuit/eqamp.spice (the bypass MIM at ten times its value), rebuilt by ``make layout`` so that the layout and LVS follow it, caught by the pair's ripple or gain row. Isolation is referred to a stiff source at the chain's vdd pin. Not built.
-     - The faults check of signoff/chain.toml, in the second item for the pair's fault and in the last item for the chain.
+     - The fault is built as planned: tests/faults/eqamp_bypass_10x.patch types the bypass MIM at ten times its area, and ``make layout`` draws it again, so LVS follows it. It is listed in the faults of both the chain run (against the pair's gain row) and the eqamp run (against the step row). Neither check can count a catch, because both rows already fail without the fault, and the fault raises the pair's gain, which the short eqamp welcomes. Both stand in the pending list as listed misses. The isolation row is not built.
+     - The faults check of the chain run and of the eqamp run, both listed misses for now.
    * - DR37
      - minor
      - The chain holds about five sections' worth of devices, so a ramp-and-spike transient at today's step would take 25 to 30 minutes a corner on top of the section's.
@@ -200,5 +200,5 @@ The architecture was reviewed before any design work, by reading and hand calcul
    * - DR38
      - minor
      - The eqamp's output-pole budget took 22 fF for the next macro's input, which measures about 34 fF (48 - j166 ohm at 28 GHz), so a 45 GHz pole would fall to about 37 GHz. The chain's iref pin is the diode of refs, from which the host sinks current, the opposite of the macro's pin, so a fixture copied from the macro's would leave the chain unbiased.
-     - Planned: the budget uses 34 fF, and the plan gives the pin's direction. Not built.
-     - The eqamp's gain row into a load copy, in the second item, and the chain's fixture, in the third.
+     - The eqamp's gain row and the pair bench load the eqamp with the extracted load copy (bias and infol from their own extraction), whose input is the 34 fF of the measured figure. The eqamp's output pole, 110 ohm on about 48 fF, lies near 30 GHz by hand, below the 45 GHz budget, and the pending list says so. The eqamp's iref pin takes 200 uA into Qr's collector at about 1.0 V, sourced from vdd by a PMOS mirror in the pair fixture. The chain's refs and its fixture are not built.
+     - The eqamp run's step row and the chain run's pair rows. The chain's fixture comes in the third item.

@@ -14,7 +14,7 @@ import numpy as np
 from anotau.allpass import BAND, MeasurementError, group_delay, noise_average, read_wrdata, read_wrdata_real
 from anotau.compression import compression_point
 
-from datasheet_tables import CHANNEL, CODES, DatasheetError, command_figures, configuration, read_text
+from datasheet_tables import CHANNEL, CODES, PAIR, DatasheetError, command_figures, configuration, read_text
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -25,6 +25,7 @@ SIZE_LIMIT = 150_000
 SPAN_GHZ = (10, 50)
 RESPONSE_CORNERS = ["typical", "slow", "fast"]
 MODEL_CORNERS = ["typical", "slow"]
+PAIR_CORNERS = ["typical", "slow"]
 
 
 def report(text):
@@ -34,17 +35,17 @@ def report(text):
 class Run:
     """One sign-off run of the channel: its folders, corners, limits and name."""
 
-    def __init__(self, signoff, label):
-        self.spec = signoff / CHANNEL / "spec"
-        parts = configuration(CHANNEL)
+    def __init__(self, signoff, label, config=CHANNEL):
+        self.spec = signoff / config / "spec"
+        parts = configuration(config)
         self.corners = {corner["name"]: corner for _, content in parts for corner in content.get("corner", [])}
         self.rows = {row["name"]: row for _, content in parts for row in content.get("spec", [])}
-        path = signoff / CHANNEL / "report.json"
+        path = signoff / config / "report.json"
         try:
             verdict = json.loads(read_text(path))["verdict"]
         except (json.JSONDecodeError, KeyError) as error:
             raise DatasheetError(f"{path} holds no verdict ({error})") from error
-        self.name = f"{label}, signoff run signoff/{CHANNEL}.toml, SIGNOFF {verdict}"
+        self.name = f"{label}, signoff run signoff/{config}.toml, SIGNOFF {verdict}"
 
     def folder(self, bench, corner):
         path = self.spec / bench / corner
@@ -235,6 +236,27 @@ def plot_model(run, out):
     save(figure, run, out / "datasheet_model.png")
 
 
+def plot_pair(run, out):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    for axis, corner in zip(axes, PAIR_CORNERS):
+        folder = run.folder("pair", corner)
+        trim = int(run.figure("pair", corner, "trim_code"))
+        best = int(run.figure("pair", corner, "gain_code"))
+        for gain in range(4):
+            f, t = read_wrdata(folder / f"pair_{trim}_{gain}.txt")
+            width = 2.0 if gain == best else 1.0
+            axis.plot(f / 1e9, 20 * np.log10(np.abs(t)), linewidth=width, label=f"gain code {gain}")
+        f, t = read_wrdata(folder / f"section_{trim}_{best}.txt")
+        axis.plot(f / 1e9, 20 * np.log10(np.abs(t)), "k--", linewidth=1.0, label="section, in the pair")
+        shade_band(axis)
+        axis.set_title(f"{corner}, trim code {trim}, best gain code {best}", fontsize=9)
+        axis.set_xlabel("frequency (GHz)")
+        report(f"pair at {corner}, trim code {trim}, gain code {best}")
+    axes[0].set_ylabel("v(out)/v(in) (dB)")
+    axes[0].legend(fontsize=7)
+    save(figure, run, out / "datasheet_pair.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a sign-off run.")
     parser.add_argument("--signoff", required=True, type=Path, help="the sign-off output folder, build/signoff")
@@ -250,6 +272,7 @@ def main():
     report(f"plotting {run.name}")
     for plot in (plot_response, plot_trim, plot_p1db, plot_noise, plot_model):
         plot(run, args.out)
+    plot_pair(Run(args.signoff, args.run.strip(), PAIR), args.out)
 
 
 if __name__ == "__main__":

@@ -40,5 +40,5 @@ def plot(cell):
 
 
 if __name__ == "__main__":
-    for name in sys.argv[1:] or ["bias", "infol", "apcore", "trim", "outbuf", "railf", "anotau"]:
+    for name in sys.argv[1:] or ["bias", "infol", "apcore", "trim", "outbuf", "railf", "eqamp", "anotau"]:
         plot(name)

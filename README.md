@@ -98,7 +98,7 @@ Neither the GDS nor the LEF is committed. The symbol has no schematic of its own
 
 ## Drawn cells
 
-The five active cells and the supply filters are drawn by one short klayout.db script each (`layout/`), from the kit's PCells with the sizes read from the cell's SPICE file, so new values need no edit of a script. `make layout` writes them to `build/gds/`. Each has its own configuration of kind analog at the typical, slow and fast corners, with zero DRC errors and an LVS match required, an area row and one electrical row on the block alone. Figures are from `signoff run signoff/CELL.toml` of 2026-12-21 on this tree, on the extracted cell. The coil stays outside, and the hard macro above joins the six cells.
+The five active cells, the supply filters and the eqamp are drawn by one short klayout.db script each (`layout/`), from the kit's PCells with the sizes read from the cell's SPICE file, so new values need no edit of a script. `make layout` writes them to `build/gds/`. Each has its own configuration of kind analog at the typical, slow and fast corners, with zero DRC errors and an LVS match required, an area row and one electrical row on the block alone. Figures are from `signoff run signoff/CELL.toml` of 2026-12-21 on this tree, on the extracted cell. The coil stays outside, and the hard macro above joins the six cells. The eqamp stands beside the macro (below).
 
 | Cell | Area (limit) | Row on the block alone | Typical | Worst corner |
 |---|---|---|---|---|
@@ -109,6 +109,7 @@ The five active cells and the supply filters are drawn by one short klayout.db s
 | trim | | stray capacitance to vss at code 0, at most 10 fF | 18.5 fF, unmet | 19.5 fF (slow) |
 | outbuf | 2041 um2 (2500 um2) | gain at 28 GHz into the load copy, at least -2 dB | -0.80 dB | -1.12 dB (slow) |
 | railf | 7656 um2 (8000 um2) | rail to R2's top feed at 20 GHz, loaded by apcore's own 10 ohm and Ctop, at most -15 dB | -20.0 dB | -18.6 dB (fast) |
+| eqamp | 5760 um2 (6000 um2) | smallest gain step between adjacent codes at 28 GHz, 25 ohm source into the load copy, at least 0.8 dB | 0.82 dB | 0.59 dB (slow), unmet |
 
 The trim bank's two rows hold the plan's budgets, which the bank widened for the passive crossings cannot meet with the sg13_lv_nmos switch. The switch alone was characterised (`make switch`, doc/switch.rst), and the design notes derive from it the least loss and stray that any bank of this switch can reach with the range the crossings need: both budgets are out of reach at slow. Four attempts are recorded in doc/trim_attempts/, and each row names them as out of reach in `signoff/trim.toml`, so `signoff run signoff/trim.toml` ends SIGNOFF OPEN with both rows printed as unmet.
 
@@ -122,7 +123,29 @@ Emitter returns use via arrays, and the scripts' comments give the vss drop by h
 |---|---|---|
 | ![trim](doc/layout_trim.png) | ![outbuf](doc/layout_outbuf.png) | ![railf](doc/layout_railf.png) |
 
+| eqamp |
+|---|
+| ![eqamp](doc/layout_eqamp.png) |
+
 `doc/plot_layout.py` draws the pictures from the GDS of `make layout`.
+
+## Equalizing amplifier and the pair
+
+The eqamp (circuit/eqamp.spice) is the gain stage that follows each section in the planned four-section chain. It is one AC-coupled common-emitter stage at 4.1 mA with a 110 ohm load, whose top has its own RC, 31 ohm of emitter degeneration and a 2-bit static gain code (g0, g1, open pins give code 0) that switches series-RC branches onto the emitter. Its base bias comes from a replica fed by iref. The cell is drawn at the macro's height with in and out at the macro's pin height, so that a macro, an eqamp and the next macro abut.
+
+signoff/chain.toml starts the chain's configuration with the pair: one macro with its eqamp, the load copy on the eqamp's output, on the fixture's 1 nH feed, at typical, slow and fast. Its pair bench searches the trim code on the section's own ratio, then the gain code whose pair gain at 28 GHz lies nearest 0 dB. Figures are from `signoff run signoff/chain.toml` of 2026-12-21 on this tree, extracted macro and extracted eqamp:
+
+| Row | Limit | Typical | Worst corner |
+|---|---|---|---|
+| Pair gain at 28 GHz, best trim and gain codes | -0.75 to +0.75 dB | -3.76 dB, unmet | -8.05 dB (slow), -0.90 dB at fast |
+| Largest step between adjacent gain codes | at most 1.5 dB | 1.36 dB | 1.42 dB (fast) |
+| Pair ripple 20 to 36 GHz | at most 1.5 dB | 2.83 dB, unmet | 4.97 dB (slow), 1.10 dB at fast |
+| Best gain code | 1 or 2, typical only | 3, unmet | typical only |
+| Largest eqamp HBT Vce at 1.65 V, -14 dBm tone | at most 1.5 V | 1.07 V (85 C) | 1.10 V (fast, 85 C) |
+| Eqamp supply current | at most 4.3 mA, typical only | 4.08 mA | typical only |
+| Pair output ringing after ramp and spike | at most 1 mV | 0.031 mV | 0.059 mV (slow) |
+
+The eqamp falls about 4 dB short of the gain the pair needs at typical and 8 dB short at slow. The best gain code is therefore the top one at every corner, and the pair's gain, ripple and code rows are missed, as is the eqamp's own step row at slow. The design notes give the bound that one stage at this current reaches (Equalizing amplifier short of the pair's gain) and why the steps shrink at slow. Three attempts for each missed row are recorded in doc/eqamp_attempts/, and `signoff/pending` lists the rows, so both configurations end SIGNOFF OPEN. The datasheet gives the eqamp's gain at each code and the pair's response.
 
 ## Getting started
 
@@ -143,6 +166,8 @@ make test
 | signoff/macro.toml, DRC, LVS, LEF, outline, power and the trim-pin fault | 14 s |
 | signoff/railf.toml | 9 s |
 | signoff/bias.toml, infol.toml, apcore.toml, trim.toml, outbuf.toml | 7 to 10 s each, 40 s in all |
+| signoff/eqamp.toml, DRC, LVS, area and the step row at three corners, the bypass-MIM fault | 19 s |
+| signoff/chain.toml, the pair's rows at three corners, its stability transient and the bypass-MIM fault | 7 min 21 s |
 
 With the set-up, the tests and the layouts, the whole CI run took 13 min 32 s.
 
@@ -152,7 +177,7 @@ To run one bench at one corner while you work, give the bench and the corner:
 make stability CORNER=slow
 ```
 
-The benches are `ac`, `p1db`, `model`, `power`, `sinks`, `supply`, `vce` and `stability`, and the corners are `typical`, `slow`, `slow_cold`, `fast`, `slow_fast_passives` and `fast_slow_passives`.
+The benches are `ac`, `p1db`, `model`, `power`, `sinks`, `supply`, `vce` and `stability`, and the corners are `typical`, `slow`, `slow_cold`, `fast`, `slow_fast_passives` and `fast_slow_passives`. The pair's benches are `pair`, `pair_power`, `pair_vce` and `pair_stability` (`make pair CORNER=slow`), at `typical`, `slow` and `fast`.
 
 Five long runs stay outside CI, and their results are recorded in `doc/`:
 
@@ -170,16 +195,16 @@ The optimizer is not run on the drawn macro, whose extraction is flat, so the le
 
 | Path | Contents |
 |---|---|
-| circuit/ | one block a file: bias, infol, apcore, coil, trim, outbuf, railf, the macro anotau (ports la and lb for the coil) and its xschem symbol |
-| layout/ | the klayout.db scripts of bias, infol, apcore, trim, outbuf, railf and the macro, the LEF writer, and the PCell loader and drawing helpers they share |
+| circuit/ | one block a file: bias, infol, apcore, coil, trim, outbuf, railf, the macro anotau (ports la and lb for the coil) and its xschem symbol, and the eqamp |
+| layout/ | the klayout.db scripts of bias, infol, apcore, trim, outbuf, railf, the macro and the eqamp, the LEF writer, and the PCell loader and drawing helpers they share |
 | model/ | the Verilog-A model of one section, compiled by OpenVAF in each run's folder |
-| benches/ | ngspice decks, the fixture they share (with the coil and its leads), the ac, p1db, model, sinks and supply commands, each drawn cell's own bench and the trim switch bench |
-| anotau/ | the all-pass fit, ripple, group delay, noise average, trim-code selection, tone amplitude, compression point and the netlist search that finds the sinks |
+| benches/ | ngspice decks, the fixture they share (with the coil and its leads), the ac, p1db, model, sinks and supply commands, each drawn cell's own bench, the eqamp's gain and bound benches, the trim switch bench, and the pair's fixture, command bench and decks |
+| anotau/ | the all-pass fit, ripple, group delay, noise average, trim-code and gain-code selection, tone amplitude, compression point and the netlist search that finds the sinks |
 | scripts/ | the optimizer, the crossing runs with their configuration, the pulse records, the trim switch's configuration and the supply path print |
 | tests/ | pytest tests of that code and of the symbol's pin order, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations (the channel's rows, the macro, each drawn cell), the locked limits and the pending list |
-| doc/ | the datasheet with its table and plot generators, the design review table, the design notes, the optimization, crossing, pulse and switch records, the trim bank's attempt records and the plot scripts |
+| signoff/ | the sign-off configurations (the channel's rows, the macro, each drawn cell, the eqamp and the chain's pair), the locked limits and the pending list |
+| doc/ | the datasheet with its table and plot generators, the design review table, the design notes, the optimization, crossing, pulse and switch records, the trim bank's and the eqamp's attempt records and the plot scripts |
 
-The planted faults are a swap of trim0 and trim1 in the macro's schematic, which fails the macro's LVS in `signoff/macro.toml`, the coil typed at 900 pH instead of its value, which fails the model's own f0 row in `signoff/anotau.toml`, and C1's bottom plate drawn onto vss in apcore's layout script, which fails apcore's LVS. That is two slips in circuits and one in layout.
+The planted faults are a swap of trim0 and trim1 in the macro's schematic, which fails the macro's LVS in `signoff/macro.toml`, the coil typed at 900 pH instead of its value, which fails the model's own f0 row in `signoff/anotau.toml`, and C1's bottom plate drawn onto vss in apcore's layout script, which fails apcore's LVS. That is two slips in circuits and one in layout. The fourth, the eqamp's bypass MIM typed at ten times its value and drawn again by `make layout`, is listed in `signoff/eqamp.toml` and `signoff/chain.toml` against the step row and the pair's gain row. Both rows fail without it, so neither check can count a catch, and both stand in the pending list as listed misses.
 
 The measurement code uses numpy, scipy and scikit-rf, pinned in `requirements.txt`.
