@@ -328,13 +328,13 @@ The stability bench simulates 255 ns at a 5 ps step, about 100 s a corner on thi
 
 Equalizing amplifier short of the pair's gain
 ---------------------------------------------
-The plan gives the eqamp about 10.5 to 14.5 dB at 28 GHz over its four codes at about 4 mA, enough to bring the section back to 0 dB. A single common-emitter stage at that current cannot reach it into the next section's input. The bound bench (``signoff sim signoff/eqamp.toml bound --corner CORNER``, which no row uses, so CI does not run it) drives Q1 as drawn with no degeneration at all, its emitter on an ideal 4.2 mA sink and an ideal RF short, from 25 ohm through the 1 pF input MIM into the extracted load copy. With the eqamp's 110 ohm load it gives 13.8 dB at 28 GHz at typical, 11.7 dB at slow and 15.9 dB at fast, falling 2.3, 2.8 and 1.9 dB from 20 to 36 GHz. A third more load adds about 1.2 dB and 0.7 dB more fall. Four npn13G2 emitters have 7.1 ohm of emitter resistance beside 6.3 ohm of re at 4.1 mA, and the next section's input (34 fF) with the collector's own capacitance holds the load's corner near 30 GHz.
+The plan gives the eqamp about 10.5 to 14.5 dB at 28 GHz over its four codes at about 4 mA, enough to bring the section back to 0 dB. A single common-emitter stage at that current cannot reach it into the next section's input. The bound bench (``signoff sim signoff/eqamp.toml bound --corner CORNER``, which no row uses, so CI does not run it) drives Q1 with no degeneration at all, its emitter on an ideal 4.2 mA sink and an ideal RF short, from 25 ohm through the 1 pF input MIM into the extracted load copy. Q1 and the MIM are schematic devices there, so the bound leaves out the eqamp's own wiring. With the eqamp's 110 ohm load it gives 13.8 dB at 28 GHz at typical, 11.7 dB at slow and 15.9 dB at fast, falling 2.3, 2.8 and 1.9 dB from 20 to 36 GHz. A third more load adds about 1.2 dB and 0.7 dB more fall. Four npn13G2 emitters have 7.1 ohm of emitter resistance beside 6.3 ohm of re at 4.1 mA, and the next section's input (34 fF) with the collector's own capacitance holds the load's corner near 30 GHz.
 
 In the pair the section loses 13.4 dB at typical and 15.9 dB at slow at 28 GHz. At typical that is 0.8 dB more than with its own load copy (-12.6 dB at code 3), because the eqamp's input is heavier than the next section's. Every gain code and any tilt must come out of the bound, so the top code lands about 4 dB under it. The chain's sign-off run (``signoff run signoff/chain.toml``, 2026-12-21, extracted macro and eqamp) gives the pair -3.76 dB at typical, -8.05 dB at slow and -0.90 dB at fast at gain code 3, with 2.83, 4.97 and 1.10 dB of ripple. Three earlier ladders on the schematic eqamp (doc/eqamp_attempts/pair_1_first_cut.rst to pair_3_long_emitter.rst) gave -2.5 to -2.9 dB at typical. Meeting the pair rows needs about 4 dB more at typical and 8 dB more at slow, for example a second stage or about twice the current, which the eqamp's 6.5 mW row does not allow. The pair's gain, ripple and code rows stand in the pending list.
 
 Gain steps shrank at slow
 -------------------------
-Each added code branch lifts the gain less than the last, and at slow Q1's larger emitter and base resistance and the switches' parasitics weigh more, so the top steps shrink there. The first ladder, with each branch a MIM, an rppd and a switch to vss, gave 0.61 dB at slow extracted against the eqamp's 0.8 dB row, because each open switch's drain junction and 30 to 64 fF of switch-node wiring still passed part of its branch. A third branch that conducts only at code 3 makes up part of the top step. Moving the switches to the emitter end (each open branch then hangs on its switch's Cds) raised the top code's gain by 1.7 dB on the schematic, but the smallest step at slow stayed at 0.58 to 0.59 dB extracted. With ideal 1 ohm switches the slow steps would be 1.33 dB and more, and driving the gates at 1.35 V instead of the slow corner's 1.08 V gives only 0.64 dB. The row stands in the pending list with its three attempts (doc/eqamp_attempts/step_1_switches_at_vss.rst to step_3_switches_at_emitter.rst).
+Each added code branch lifts the gain less than the last, and at slow Q1's larger emitter and base resistance and the switches' parasitics weigh more, so the top steps shrink there. The first ladder, with each branch a MIM, an rppd and a switch to vss, gave 0.61 dB at slow extracted against the eqamp's 0.8 dB row, because each open switch's drain junction and 30 to 64 fF of switch-node wiring still passed part of its branch. A third branch that conducts only at code 3 makes up part of the top step. Moving the switches to the emitter end (each open branch then hangs on its switch's Cds) raised the top code's gain by 1.7 dB on the schematic, but the smallest step at slow stayed at 0.58 to 0.59 dB extracted. With ideal 1 ohm switches the slow steps would be 1.33 dB and more (schematic, switches at vss), and driving the gates at 1.35 V instead of the slow corner's 1.08 V gives only 0.64 dB (extracted). The row stands in the pending list with its three attempts (doc/eqamp_attempts/step_1_switches_at_vss.rst to step_3_switches_at_emitter.rst).
 
 iref pin near 1 V
 -----------------

@@ -162,14 +162,14 @@ make test
 
 | Configuration | Time |
 |---|---|
-| signoff/anotau.toml, every row at six corners on the whole extracted macro | 11 min 44 s |
+| signoff/anotau.toml, every row at six corners on the whole extracted macro | 13 min 10 s |
 | signoff/macro.toml, DRC, LVS, LEF, outline, power and the trim-pin fault | 14 s |
-| signoff/railf.toml | 9 s |
-| signoff/bias.toml, infol.toml, apcore.toml, trim.toml, outbuf.toml | 7 to 10 s each, 40 s in all |
-| signoff/eqamp.toml, DRC, LVS, area and the step row at three corners, the bypass-MIM fault | 19 s |
-| signoff/chain.toml, the pair's rows at three corners, its stability transient and the bypass-MIM fault | 7 min 21 s |
+| signoff/railf.toml | 8 s |
+| signoff/bias.toml, infol.toml, apcore.toml, trim.toml, outbuf.toml | 8 to 14 s each, 48 s in all |
+| signoff/eqamp.toml, DRC, LVS, area and the step row at three corners, the bypass-MIM fault | 17 s |
+| signoff/chain.toml, the pair's rows at three corners, its stability transient and the bypass-MIM fault | 6 min 54 s |
 
-With the set-up, the tests and the layouts, the whole CI run took 13 min 32 s.
+With the set-up, the tests and the layouts, the whole CI run took 22 min 21 s.
 
 To run one bench at one corner while you work, give the bench and the corner:
 
