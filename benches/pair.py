@@ -34,37 +34,44 @@ def sweep(tag, trim, gain, rail=False, alters=()):
     return lines + ["destroy all"]
 
 
-def search_deck(env):
-    """Every trim code at gain code 0, then every gain code at every trim code."""
-    control = ["set num_threads=1"]
-    for trim in TRIM_CODES:
-        for gain in GAIN_CODES:
-            control += sweep(f"{trim}_{gain}", trim, gain)
-    return (spice.preamble("anotau pair: trim and gain search", env, FIXTURE)
+def deck(env, title, control):
+    return (spice.preamble(title, env, FIXTURE)
             + "Vsup vsup 0 {vdd}\nVsrc src 0 dc 0 ac 1\n"
-            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+            + ".control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def search_deck(env):
+    """Every trim code at gain code 0."""
+    control = [line for trim in TRIM_CODES for line in sweep(f"{trim}_0", trim, 0)]
+    return deck(env, "anotau pair: trim search", control)
+
+
+def gain_deck(env, trim):
+    """The other gain codes at the chosen trim code."""
+    control = [line for gain in GAIN_CODES[1:] for line in sweep(f"{trim}_{gain}", trim, gain)]
+    return deck(env, "anotau pair: gain search", control)
 
 
 def rail_deck(env, trim, gain):
     """The rail at the chosen codes, the eqamp on the shared feed and then on a rail of its own."""
     apart = ["alter rjoin = 1e12", "alter rapart = 1e-6"]
-    control = ["set num_threads=1", *sweep("shared", trim, gain, rail=True),
-               *sweep("apart", trim, gain, rail=True, alters=apart)]
-    return (spice.preamble("anotau pair: signal on the rail", env, FIXTURE)
-            + "Vsup vsup 0 {vdd}\nVsrc src 0 dc 0 ac 1\n"
-            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    control = [*sweep("shared", trim, gain, rail=True), *sweep("apart", trim, gain, rail=True, alters=apart)]
+    return deck(env, "anotau pair: signal on the rail", control)
 
 
 def main():
     env = spice.environment()
-    tags = [f"{trim}_{gain}" for trim in TRIM_CODES for gain in GAIN_CODES]
-    expect = [f"{kind}_{tag}.txt" for kind in ("section", "pair") for tag in tags]
-    print("pair: simulating 8 trim codes by 4 gain codes on the 1 nH feed", flush=True)
+    expect = [f"{kind}_{trim}_0.txt" for kind in ("section", "pair") for trim in TRIM_CODES]
+    print("pair: simulating 8 trim codes on the 1 nH feed", flush=True)
     folder, _ = spice.run(search_deck(env), "pair", env, expect)
 
     # trim code from the section's own ratio, as the section's bench picks it
     fits = {trim: fit_allpass(*read_wrdata(folder / f"section_{trim}_0.txt")) for trim in TRIM_CODES}
     trim = best_code({code: fit.f0_hz for code, fit in fits.items()})
+
+    print(f"pair: trim code {trim}; simulating the other 3 gain codes", flush=True)
+    expect = [f"{kind}_{trim}_{gain}.txt" for kind in ("section", "pair") for gain in GAIN_CODES[1:]]
+    folder, _ = spice.run(gain_deck(env, trim), "gain", env, expect)
 
     # gain code whose pair gain at 28 GHz lies nearest 0 dB
     gains = {gain: level_db(*read_wrdata(folder / f"pair_{trim}_{gain}.txt")) for gain in GAIN_CODES}
@@ -74,7 +81,7 @@ def main():
     _, section = read_wrdata(folder / f"section_{trim}_{gain}.txt")
     section_db = level_db(f, section)
 
-    print(f"pair: trim code {trim}, gain code {gain}; the rail at these codes", flush=True)
+    print(f"pair: gain code {gain}; the rail at these codes", flush=True)
     expect = [f"{kind}_{tag}.txt" for kind in ("rail", "pair") for tag in ("shared", "apart")]
     folder, _ = spice.run(rail_deck(env, trim, gain), "rail", env, expect)
     rail_shared = peak_db(*read_wrdata(folder / "rail_shared.txt"))
