@@ -72,15 +72,7 @@ def array(lower, area):
     inner = area.enlarged(-margin, -margin)
     if min(inner.width(), inner.height()) < width:
         raise ValueError(f"no room for {name} in {area}")
-    columns = int((inner.width() - width) / across + 1e-6) + 1
-    rows = int((inner.height() - width) / along + 1e-6) + 1
-    x0 = snap(inner.center().x - ((columns - 1) * across + width) / 2)
-    y0 = snap(inner.center().y - ((rows - 1) * along + width) / 2)
-    for row in range(rows):
-        for column in range(columns):
-            x, y = x0 + round(column * across, 3), y0 + round(row * along, 3)
-            cell.box(name, x, y, x + width, y + width)
-    return columns * rows
+    return cell.cuts(name, inner, width, across, row_pitch=along)
 
 
 def stack(area, bottom, top):

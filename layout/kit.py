@@ -126,16 +126,20 @@ class Cell:
         """A via stack of the kit centred on (x, y)."""
         return self.place("via_stack", {"b_layer": bottom, "t_layer": top, **counts}, snap(x), snap(y))
 
-    def cuts(self, layer, box, width, pitch, rows=None):
-        """An array of square cuts centred in a box, at most rows deep if given; return the count."""
+    def cuts(self, layer, box, width, pitch, rows=None, row_pitch=None):
+        """An array of square cuts centred in a box, at most rows deep if given; return the count.
+
+        Rows are row_pitch apart where it is given, and pitch apart otherwise.
+        """
+        row_pitch = row_pitch or pitch
         columns = int((box.width() - width) / pitch + 1e-6) + 1
-        fit = int((box.height() - width) / pitch + 1e-6) + 1
+        fit = int((box.height() - width) / row_pitch + 1e-6) + 1
         rows = min(rows, fit) if rows else fit
         x0 = snap(box.center().x - ((columns - 1) * pitch + width) / 2)
-        y0 = snap(box.center().y - ((rows - 1) * pitch + width) / 2)
+        y0 = snap(box.center().y - ((rows - 1) * row_pitch + width) / 2)
         for row in range(rows):
             for column in range(columns):
-                x, y = x0 + round(column * pitch, 3), y0 + round(row * pitch, 3)
+                x, y = x0 + round(column * pitch, 3), y0 + round(row * row_pitch, 3)
                 self.box(layer, x, y, x + width, y + width)
         return columns * rows
 
