@@ -340,6 +340,14 @@ iref pin near 1 V
 -----------------
 The eqamp's iref pin sits on Qr's collector, at Vbe plus Ir Rr, 1.01 V at typical in the pair. The fixture's PMOS mirror (10 um by 1 um) needs 1.16 V of Vsg at slow, so its output left saturation and fed less than 200 uA, and a first cut of the eqamp ran at 2.9 mA instead of 3.5 mA. The eqamp's benches and the pair fixture feed iref from a mirror four times wider, which stays saturated. The chain's reference must likewise source 200 uA into about 1.0 V at 1.35 V.
 
+Pair rows failed on the coil
+----------------------------
+The chain's configuration first listed the coil among its cells, as the section's configuration of kind models does. In a configuration of kind analog a listed cell with no layout makes every row fail as "no layout yet", even where its figure met the limit. The coil is no longer listed in signoff/chain.toml, and the pair's benches include circuit/coil.spice themselves, as the macro's power deck does.
+
+Signal on the rail read the same twice
+--------------------------------------
+The pair bench's second rail sweep, with the eqamp on a rail of its own, first gave exactly the figure of the shared rail. Its alter of the joining resistors came before the sweep's reset, which reloads the circuit and drops every alter. The bench now alters after the reset.
+
 Eqamp's signal on the rail
 --------------------------
 The pair bench measures v(vdd)/v(in) on the 1 nH feed at the chosen codes, once with the eqamp on the shared rail and once with the eqamp fed from a stiff source of its own, so that only the section puts signal on the rail. The eqamp's load top has its own 15 ohm and 2.2 pF, which returns its signal current about 12.6 dB down at 20 GHz by hand. The figures are the peak over 20 to 36 GHz at trim code 3 and gain code 3, from the chain's sign-off run (extracted macro and eqamp).
