@@ -14,7 +14,7 @@ BENCHES := ac p1db model power sinks supply vce stability
 PAIR_BENCHES := pair pair_power pair_vce pair_stability
 DRAWN := bias infol apcore trim outbuf railf
 
-.PHONY: setup channel test signoff pending plots datasheet layout optimize-schematic crossings pulses switch supply-paths $(BENCHES) $(PAIR_BENCHES)
+.PHONY: setup channel test signoff pending plots datasheet layout optimize-schematic crossings pulses switch supply-paths pair-records $(BENCHES) $(PAIR_BENCHES)
 
 setup: $(VENV)/.installed
 
@@ -94,3 +94,15 @@ supply-paths: setup layout
 		$(VENV)/bin/python scripts/supply_paths.py build/supply_paths/$$corner/spec/supply/$$corner \
 			--out build/supply_paths/$$corner/paths || exit 1; \
 	done
+
+# the pair at the two passive crossings, and the impedance at the section's
+# output against the eqamp's input at typical, slow and fast
+pair-records: setup layout
+	status=0; \
+	for corner in slow_fast_passives fast_slow_passives; do \
+		signoff sim scripts/pair_records.toml pair --corner $$corner --samples 0 --out build/pair_records/pair_$$corner || status=1; \
+	done; \
+	for corner in typical slow fast; do \
+		signoff sim scripts/pair_records.toml pair_impedance --corner $$corner --samples 0 --out build/pair_records/impedance_$$corner || status=1; \
+	done; \
+	exit $$status

@@ -43,3 +43,15 @@ def gain_steps(gain_by_code):
         raise ValueError("at least two gain codes are needed for a step")
     steps = [gain_by_code[code + 1] - gain_by_code[code] for code in codes[:-1]]
     return min(steps), max(steps)
+
+
+def reactance_crossings(f, z):
+    """Frequency and resistance of z wherever its reactance changes sign, interpolated linearly."""
+    f, z = _check_sweep(f, z)
+    x, r = np.imag(z), np.real(z)
+    crossings = []
+    for index in np.nonzero(np.signbit(x[:-1]) != np.signbit(x[1:]))[0]:
+        fraction = x[index] / (x[index] - x[index + 1])
+        crossings.append((float(f[index] + fraction * (f[index + 1] - f[index])),
+                          float(r[index] + fraction * (r[index + 1] - r[index]))))
+    return crossings

@@ -1,27 +1,34 @@
-eqamp gain bound: the amplifier transistor with no degeneration, 25 ohm source, load copy
+eqamp gate: code 7 driven by a copy of the section's output follower, load copy
 
+.include circuit/eqamp.spice
+.include circuit/eqcoil.spice
 .include circuit/bias.spice
 .include circuit/infol.spice
+.include circuit/outbuf.spice
 
 Vsup vdd 0 {vdd}
 
-* Q1 as drawn in the eqamp, its emitter on an ideal 4.2 mA sink and an ideal
-* RF short, and its base held by an ideal bias through a choke. The figures
-* bound the gain that any degeneration network or gain code can reach.
-.param rload=110
-Vtop top 0 {vdd - 0.05}
-Rload top out {rload}
-Ie emit 0 4.2m
-Ce emit 0 1
-Vbias bias 0 0.9
-Lchoke bias base 1
+* code 7, every gain pin at the 1.2 V domain's high level
+Vgain gain 0 {vdig}
 
-* source, about the section's output resistance, and the eqamp's input MIM
+* the section's output follower, driven through about its core's collector
+* resistance, with its own reference
 Vsrc src 0 dc 0 ac 1
-Rsrc src in 25
-XCin in base cap_cmim w=25.82u l=25.82u
+Rsrc src core 47
+Idrive ddiode 0 200u
+XMd1 ddiode ddiode vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.0p as=2.0p pd=11u ps=11u
+XMd2 dref ddiode vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.0p as=2.0p pd=11u ps=11u
+Xdbias vdd 0 dref dvt bias
+Xfollower vdd 0 core drive dvt outbuf
 
-XQ1 out base emit 0 npn13G2 Nx=4
+* eqamp at code 7, its coil with 3 fF of lead on each pad
+Iref rdiode 0 200u
+XMr1 rdiode rdiode vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=8.0p as=8.0p pd=44u ps=44u
+XMr2 iref rdiode vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=8.0p as=8.0p pd=44u ps=44u
+Xdut vdd 0 drive out iref gain gain gain coil_c coil_t eqamp
+Xcoil coil_c coil_t eqcoil
+Cw_c coil_c 0 3f
+Cw_t coil_t 0 3f
 
 * load copy of the next section's input, on its own supply
 Vload vload 0 {vdd}
@@ -35,23 +42,10 @@ Xlinput vload 0 out lout lvt infol
 
 .control
 set num_threads=1
-
-* the eqamp's load, then a third more
-foreach load 110 147
-  alterparam rload=$load
-  reset
-  ac lin 5 20g 36g
-  let gain = db(v(out)/v(in))
-  let mid = gain[2]
-  let tilt = gain[4] - gain[0]
-  set mid_$load = "$&mid"
-  set tilt_$load = "$&tilt"
-  destroy all
-end
-let bound_db = $mid_110
-let bound_tilt_db = $tilt_110
-let bound_high_load_db = $mid_147
-let bound_high_load_tilt_db = $tilt_147
-print bound_db bound_tilt_db bound_high_load_db bound_high_load_tilt_db
+ac lin 5 20g 36g
+let gain = db(v(out)/v(drive))
+let code7_db = gain[2]
+let code7_tilt_db = gain[4] - gain[0]
+print code7_db code7_tilt_db
 .endc
 .end

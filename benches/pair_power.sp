@@ -3,7 +3,9 @@ anotau pair: eqamp supply current
 .include circuit/anotau.spice
 .include circuit/eqamp.spice
 .include circuit/coil.spice
+.include circuit/eqcoil.spice
 .include benches/pair_fixture.spice
+.include benches/pair_direct.spice
 
 * supply ramp from 0, then 100 ns settled, untrimmed code 3, gain code 0
 Vsup vsup 0 pwl(0 0 50n {vdd})

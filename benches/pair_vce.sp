@@ -3,10 +3,12 @@ anotau pair: largest eqamp Vce under a -14 dBm tone
 .include circuit/anotau.spice
 .include circuit/eqamp.spice
 .include circuit/coil.spice
+.include circuit/eqcoil.spice
 .include benches/pair_fixture.spice
+.include benches/pair_direct.spice
 
-* untrimmed code 3, top gain code 3 for the largest swing
-.param bit0=1 bit1=1 bit2=0 gbit0=1 gbit1=1
+* untrimmed code 3, top gain code 7 for the largest swing
+.param bit0=1 bit1=1 bit2=0 gbit0=1 gbit1=1 gbit2=1
 
 Vsup vsup 0 {vdd}
 * -14 dBm available from 50 ohm is 0.126 V open-circuit peak

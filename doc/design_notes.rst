@@ -326,19 +326,19 @@ Stability bench events could not come much closer
 -------------------------------------------------
 The stability bench simulates 255 ns at a 5 ps step, about 100 s a corner on this machine. Bringing the ramp, dip, reference step and spike closer together was tried on the extracted macro with railf. The output has a slow tail after each event. To move less than 0.2 mV in 5 ns, a fifth of the ringing row, it needs about 80 ns after the ramp at slow_cold and 55 ns after the dip at typical and fast, and a step closer than 50 ns to the spike lets the step's tail into the 40 ns ringing window. A version tuned at typical alone (events at 75, 115 and 165 ns) left 0.59 mV of motion before the dip at slow and 0.72 mV at slow_cold, and was dropped. The bench now ramps in 10 ns and puts the dip, the step and the spike at 90, 145 and 195 ns (250 ns in all), and its log prints the peak-to-peak of out and vt in the 5 ns before each event. The ringing figures match the previous deck's within 0.0004 mV at typical, slow and fast. Before the dip out moves less than with the previous deck at every corner compared (0.02 to 0.36 mV against 0.14 to 1.18 mV at typical, slow, fast and fast transistors with slow passives), and before the step and the spike it moves as much as before, within 0.01 mV, or less. At fast transistors with slow passives out still moves 0.36, 0.22 and 0.21 mV in the 5 ns before the dip, the step and the spike, against 1.18, 0.23 and 0.20 mV with the previous deck on the same netlist. The saving in time is small, and CI stays well inside its bound on 8 cores (README).
 
-Equalizing amplifier short of the pair's gain
----------------------------------------------
-The plan gives the eqamp about 10.5 to 14.5 dB at 28 GHz over its four codes at about 4 mA, enough to bring the section back to 0 dB. A single common-emitter stage at that current cannot reach it into the next section's input. The bound bench (``signoff sim signoff/eqamp.toml bound --corner CORNER``, which no row uses, so CI does not run it) drives Q1 with no degeneration at all, its emitter on an ideal 4.2 mA sink and an ideal RF short, from 25 ohm through the 1 pF input MIM into the extracted load copy. Q1 and the MIM are schematic devices there, so the bound leaves out the eqamp's own wiring. With the eqamp's 110 ohm load it gives 13.8 dB at 28 GHz at typical, 11.7 dB at slow and 15.9 dB at fast, falling 2.3, 2.8 and 1.9 dB from 20 to 36 GHz. A third more load adds about 1.2 dB and 0.7 dB more fall. Four npn13G2 emitters have 7.1 ohm of emitter resistance beside 6.3 ohm of re at 4.1 mA, and the next section's input (34 fF) with the collector's own capacitance holds the load's corner near 30 GHz.
+First eqamp short of the pair's gain
+------------------------------------
+The plan gives the eqamp about 10.5 to 14.5 dB at 28 GHz over its four codes at about 4 mA, enough to bring the section back to 0 dB. A single common-emitter stage at that current cannot reach it into the next section's input. The first eqamp's bound bench (``signoff sim signoff/eqamp.toml bound --corner CORNER --samples 0`` on commit 29fee14, run again on 2026-12-21, which no row used, so CI did not run it) drove Q1 with no degeneration at all, its emitter on an ideal 4.2 mA sink and an ideal RF short, from 25 ohm through the 1 pF input MIM into the extracted load copy. Q1 and the MIM were schematic devices there, so the bound left out the eqamp's own wiring. With the eqamp's 110 ohm load it gave 13.8 dB at 28 GHz at typical, 11.7 dB at slow and 15.9 dB at fast, falling 2.3, 2.8 and 1.9 dB from 20 to 36 GHz. A third more load adds about 1.2 dB and 0.7 dB more fall. Four npn13G2 emitters have 7.1 ohm of emitter resistance beside 6.3 ohm of re at 4.1 mA, and the next section's input (34 fF) with the collector's own capacitance holds the load's corner near 30 GHz.
 
-In the pair the section loses 13.4 dB at typical and 15.9 dB at slow at 28 GHz. At typical that is 0.8 dB more than with its own load copy (-12.6 dB at code 3), because the eqamp's input is heavier than the next section's. Every gain code and any tilt must come out of the bound, so the top code lands about 4 dB under it. The chain's sign-off run (``signoff run signoff/chain.toml``, 2026-12-21, extracted macro and eqamp) gives the pair -3.76 dB at typical, -8.05 dB at slow and -0.90 dB at fast at gain code 3, with 2.83, 4.97 and 1.10 dB of ripple. Three earlier ladders on the schematic eqamp (doc/eqamp_attempts/pair_1_first_cut.rst to pair_3_long_emitter.rst) gave -2.5 to -2.9 dB at typical. Meeting the pair rows needs about 4 dB more at typical and 8 dB more at slow, for example a second stage or about twice the current, which the eqamp's 6.5 mW row does not allow. The pair's gain, ripple and code rows stand in the pending list.
+In the pair the section loses 13.4 dB at typical and 15.9 dB at slow at 28 GHz. At typical that is 0.8 dB more than with its own load copy (-12.6 dB at code 3), because the eqamp's input is heavier than the next section's. Every gain code and any tilt must come out of the bound, so the top code lands about 4 dB under it. The chain's sign-off run (``signoff run signoff/chain.toml``, 2026-12-21, extracted macro and eqamp) gives the pair -3.76 dB at typical, -8.05 dB at slow and -0.90 dB at fast at gain code 3, with 2.83, 4.97 and 1.10 dB of ripple. Three earlier ladders on the schematic eqamp (doc/eqamp_attempts/pair_1_first_cut.rst to pair_3_long_emitter.rst) gave -2.5 to -2.9 dB at typical. Meeting the pair rows needed about 4 dB more at typical and 8 dB more at slow. The eqamp was redesigned around a load coil (below).
 
-Gain steps shrank at slow
--------------------------
-Each added code branch lifts the gain less than the last, and at slow Q1's larger emitter and base resistance and the switches' parasitics weigh more, so the top steps shrink there. The first ladder, with each branch a MIM, an rppd and a switch to vss, gave 0.61 dB at slow extracted against the eqamp's 0.8 dB row, because each open switch's drain junction and 30 to 64 fF of switch-node wiring still passed part of its branch. A third branch that conducts only at code 3 makes up part of the top step. Moving the switches to the emitter end (each open branch then hangs on its switch's Cds) raised the top code's gain by 1.7 dB on the schematic, but the smallest step at slow stayed at 0.58 to 0.59 dB extracted. With ideal 1 ohm switches the slow steps would be 1.33 dB and more (schematic, switches at vss), and driving the gates at 1.35 V instead of the slow corner's 1.08 V gives only 0.64 dB (extracted). The row stands in the pending list with its three attempts (doc/eqamp_attempts/step_1_switches_at_vss.rst to step_3_switches_at_emitter.rst).
+First eqamp's gain steps shrank at slow
+---------------------------------------
+In the first eqamp, each added code branch lifted the gain less than the last, and at slow Q1's larger emitter and base resistance and the switches' parasitics weigh more, so the top steps shrink there. The first ladder, with each branch a MIM, an rppd and a switch to vss, gave 0.61 dB at slow extracted against the eqamp's 0.8 dB row, because each open switch's drain junction and 30 to 64 fF of switch-node wiring still passed part of its branch. A third branch that conducts only at code 3 makes up part of the top step. Moving the switches to the emitter end (each open branch then hangs on its switch's Cds) raised the top code's gain by 1.7 dB on the schematic, but the smallest step at slow stayed at 0.58 to 0.59 dB extracted. With ideal 1 ohm switches the slow steps would be 1.33 dB and more (schematic, switches at vss), and driving the gates at 1.35 V instead of the slow corner's 1.08 V gives only 0.64 dB (extracted). The row stands in the pending list with its three attempts (doc/eqamp_attempts/step_1_switches_at_vss.rst to step_3_switches_at_emitter.rst).
 
 iref pin near 1 V
 -----------------
-The eqamp's iref pin sits on Qr's collector, at Vbe plus Ir Rr, 1.01 V at typical in the pair. The fixture's PMOS mirror (10 um by 1 um) needs 1.16 V of Vsg at slow, so its output left saturation and fed less than 200 uA, and a first cut of the eqamp ran at 2.9 mA instead of 3.5 mA. The eqamp's benches and the pair fixture feed iref from a mirror four times wider, which stays saturated. The chain's reference must likewise source 200 uA into about 1.0 V at 1.35 V.
+The eqamp's iref pin sits on Qr's collector, at Vbe plus Ir Rr, 1.01 V at typical in the pair for the first eqamp and 1.11 V for the coil eqamp (1.15 V at slow_cold, from the vbc bench of the eqamp run). The fixture's PMOS mirror (10 um by 1 um) needs 1.16 V of Vsg at slow, so its output left saturation and fed less than 200 uA, and a first cut of the eqamp ran at 2.9 mA instead of 3.5 mA. The eqamp's benches and the pair fixture feed iref from a mirror four times wider, which stays saturated. The chain's reference must likewise source 200 uA into about 1.0 V at 1.35 V.
 
 Pair rows failed on the coil
 ----------------------------
@@ -369,3 +369,33 @@ The pair bench measures v(vdd)/v(in) on the 1 nH feed at the chosen codes, once 
      - -42.9 dB
 
 The eqamp adds at most 1.2 dB (fast), and at slow its branches lower the rail's impedance a little. Note that the section's own row (signal_on_rail, at most -40 dB, the worst of eight codes) is judged with the load copy on out, not the eqamp.
+
+Coil eqamp short of the gate at slow
+------------------------------------
+The plan asks code 7 for about 16.3 dB in the pair at slow, so that the pair's best code stays at 6 or below. The eqamp run's gate row drives the eqamp at code 7 from a copy of the section's output follower (``benches/eqamp_bound.sp``, the drawn outbuf fed through 47 ohm, as the core's collector feeds it) into the load copy, with the coil and its leads. The pair bench prints the same figure in the pair itself (eqamp_top_code_db, v(out)/v(mid) at code 7). On the schematic, one stage at 4.1 mA with the coil and a ladder on its emitter reached 16.4 to 16.7 dB in the pair at slow (hand runs of ``benches/pair.py`` with the extracted macro of commit 29fee14, scratch trees, not kept), about the gate. Two stages within the same current reached 19.2 dB (doc/eqamp_attempts/redesign_2_two_stages.rst), but the pair's gain at code 7 then spans 12.3 dB from slow to fast, more than seven steps of at most 1.5 dB can cover, so the single stage was drawn. Drawn and extracted it gives 13.9 dB at slow on the gate bench and 16.5 dB at typical (eqamp run), so the gate row is missed at slow and slow_cold and stands in the pending list with its attempts.
+
+Load and gain code of the coil eqamp
+------------------------------------
+The coil sits across the collector load as a parallel tank, with 500 ohm across it, and the load top's own 40 ohm takes Q1's DC drop to lt. Shunt peaking was not drawn. It keeps the load resistor's DC drop in series with the coil and breaks the Vbc row at 1.35 V and -20 C, and without that drop the tank's gain is higher for the same current. An 8 ohm rppd joins the collector to the lc pad, so that out and lc are two nets for LVS.
+
+A shunt switched at vss lowers the gain while its NMOS is on, so a bit on the load would read backwards with open pins at code 0. The load's bit (bit 2) is therefore a PMOS whose source and n-well sit on lt, the load top, which is an AC ground. Its gate is low with an open pin, so the shunt is on and the gain lowest, and the 1.2 V logic high leaves it 0.1 to 0.16 V of Vsg, off. Bits 0 and 1 short the two resistors of a series chain (6 and 12.2 ohm) that a 2.3 pF MIM hangs on the emitter. The chain carries no DC, so both NMOS switches sit at 0 V with the whole logic level on their gates, and the code does not move the bias. At code 7 the emitter sees about 4.6 ohm of switches beside their resistors in series with the MIM's 2.5 ohm of reactance, the nearest to an RF short that the area allows. The series chain adds its dB almost evenly for two bits, which a binary ladder of conductances on one node cannot do (DR41).
+
+PMOS shunts with a series resistor did not switch
+-------------------------------------------------
+The first coil eqamp put bits 0 and 1 on the load, each a 0.2 pF MIM, a 330 or 787 ohm rppd and a 30 um PMOS (doc/eqamp_attempts/redesign_1_load_shunts.rst). An open 30 um PMOS still leaves about 26 fF behind its resistor, which carries nearly the same current at 28 GHz as the shunt that is on, and the shunt's own capacitance retunes the tank. The two bits moved the gain by less than 0.5 dB, and the code was not monotonic. The load now holds one shunt only, a 7.3 um PMOS behind 90 ohm, whose on resistance sets most of the step, and the emitter holds bits 0 and 1.
+
+lt reads as an operator in the control language
+-----------------------------------------------
+The first scratch decks named the eqamp's load top lt in the fixture, and every expression on it in the .control block stopped with "syntax error in line segment", because ngspice's expression parser reads lt, gt and eq as comparison operators. The port keeps the name lt, which the plan gives, and the fixtures name the nets on the pads elc and elt (the eqamp under test), dlc and dlt (the drive copy) and coil_c and coil_t (the eqamp's own benches).
+
+Eqamp's bias held over temperature
+----------------------------------
+The replica sets Q1's emitter drop to Ir Rr less the Vbe difference of Qr (0.2 mA on one emitter) and Q1 (about 0.7 mA on each of six). That difference grows with temperature, and beta falls at the slow corner, so the first eqamp ran at 4.1 mA at typical and 3.6 mA at slow. Qr's base now takes iref through 150 kohm, whose drop rises as beta falls and lifts the base voltage at the hot corners. In the eqamp run the supply current at code 0 is 4.16 mA at typical, 4.03 mA at slow, 3.74 mA at slow_cold and 4.16 mA at fast (gain bench, extracted). XRrb is the longest device in the cell (288 um of 0.5 um rppd, in seven segments).
+
+Extraction loaded the eqamp's tank
+----------------------------------
+The first drawing of the coil eqamp lost about 5 dB at code 7 against its schematic (``signoff sim signoff/eqamp.toml gain`` at slow, 11.0 against 17.0 dB), and its gain fell across the band instead of rising. The extraction put 16 fF from out to vss, 12 fF from lc to vss, 4 fF from the base to out and 2.6 fF from in to out, because out and lc ran as full Metal1 to TopMetal2 stacks along the 48 um strip that holds XRs, beside XCin, and out reached its pin as a 45 um TopMetal2 plate. The bands along XRs now stay on Metal1 and Metal2 and rise only at their ends, and out leaves on a 2 um line, which brought the four figures to 12.4, 9.7, 1.4 and 0.7 fF. The remaining tank capacitance still moved the load's resonance below the band with the schematic's 552 pH coil. Sweeps of the coil on the extracted eqamp in the pair (hand runs of ``benches/pair.py``, scratch trees, not kept) put its best value at 400 pH with 500 ohm across it, where the pair's codes land inside the range at typical and fast, and circuit/eqcoil.spice now holds 400 pH. Removing every extracted capacitor from the eqamp's netlist gave back about 1 dB at code 7 at slow, and the capacitance on in and the base about 0.8 dB of it.
+
+Idle Vbc of the eqamp
+---------------------
+The vbc bench (``benches/eqamp_vbc.sp``) ramps the supply and reads Q1's base less its collector after 35 ns, with the gain pins open. The coil eqamp gives +0.017 V at slow_cold, -0.012 V at slow, -0.159 V at typical and -0.329 V at fast (eqamp run, extracted), against the row's +0.15 V. The first eqamp, whose 110 ohm load dropped 0.45 V, gave +0.238 V at slow_cold and +0.013 V at typical on its extracted layout (the same deck with that cell's ports, ``signoff sim`` of a configuration that adds the slow_cold corner to signoff/eqamp.toml of commit 29fee14, run on 2026-12-21).

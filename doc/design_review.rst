@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading and hand calculation only. A second reading of the plan and the specification added the cases DR12 to DR14, a review of the first landing DR15 to DR18, a review of the revised plan DR19 to DR23, a review of the second landing and the hard-macro plan DR24 to DR30, and a review of the third landing and of the supply and chain plan DR31 to DR38. The plan splits the work after DR30 into four items, in this order: the supply rows with railf and the redrawn macro; the eqamp and the pair; refs, the ports and the drawn chain; the remaining chain rows, the chain's model and its fault. The last column of DR31 to DR38 names the item that covers each case, and the first two items are built. "Chain run" means ``signoff run signoff/chain.toml``, the pair of the extracted macro and the extracted eqamp, and "eqamp run" ``signoff run signoff/eqamp.toml``, the eqamp alone, both of 2026-12-21. The table gives each failing case, its severity, the fix as built and the run or test that now covers it. "Sign-off run" means ``signoff run signoff/anotau.toml``, which CI runs on every landing. It now simulates the whole hard macro from its extracted layout, inter-cell wiring included, and the coil from its schematic in the bench fixture. "Macro run" means ``signoff run signoff/macro.toml``, the macro's own configuration (DRC, LVS and LEF of the macro and its five leaves, its outline and its supply power).
+The architecture was reviewed before any design work, by reading and hand calculation only. A second reading of the plan and the specification added the cases DR12 to DR14, a review of the first landing DR15 to DR18, a review of the revised plan DR19 to DR23, a review of the second landing and the hard-macro plan DR24 to DR30, a review of the third landing and of the supply and chain plan DR31 to DR38, and a review of the fourth landing and of the eqamp's redesign DR39 to DR47. The plan splits the work after DR30 into four items, in this order: the supply rows with railf and the redrawn macro; the eqamp and the pair; refs, the ports and the drawn chain; the remaining chain rows, the chain's model and its fault. The last column of DR31 to DR38 names the item that covers each case, and the first two items are built, the eqamp redesigned around its coil as DR39 to DR47 ask. "Chain run" means ``signoff run signoff/chain.toml``, the pair of the extracted macro and the extracted eqamp, and "eqamp run" ``signoff run signoff/eqamp.toml``, the eqamp alone, both of 2026-12-21. The table gives each failing case, its severity, the fix as built and the run or test that now covers it. "Sign-off run" means ``signoff run signoff/anotau.toml``, which CI runs on every landing. It now simulates the whole hard macro from its extracted layout, inter-cell wiring included, and the coil from its schematic in the bench fixture. "Macro run" means ``signoff run signoff/macro.toml``, the macro's own configuration (DRC, LVS and LEF of the macro and its five leaves, its outline and its supply power).
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,48 @@ The architecture was reviewed before any design work, by reading and hand calcul
      - The eqamp's output-pole budget took 22 fF for the next macro's input, which measures about 34 fF (48 - j166 ohm at 28 GHz), so a 45 GHz pole would fall to about 37 GHz. The chain's iref pin is the diode of refs, from which the host sinks current, the opposite of the macro's pin, so a fixture copied from the macro's would leave the chain unbiased.
      - The eqamp's gain row and the pair bench load the eqamp with the extracted load copy (bias and infol from their own extraction), whose input is the 34 fF of the measured figure. The eqamp's output pole, 110 ohm on about 48 fF, lies near 30 GHz by hand, below the 45 GHz budget, and the pending list says so. The eqamp's iref pin takes 200 uA into Qr's collector at about 1.0 V, sourced from vdd by a PMOS mirror in the pair fixture. The chain's refs and its fixture are not built.
      - The eqamp run's step row and the chain run's pair rows. The chain's fixture comes in the third item.
+   * - DR39
+     - serious
+     - A cascode on the tuned eqamp leaves Q1's collector a Vbe under vdd while its base sits near 1.0 V: Vbc +0.37 V at typical and +0.70 V at 1.35 V and -20 C.
+     - No cascode. The coil spans the load, the load top's own 40 ohm takes the DC drop, and Q1's emitter sits at about 0.25 V. Idle Vbc is +0.017 V at slow_cold (the first eqamp +0.238 V), and Vce at 1.65 V stays under the row.
+     - Eqamp run, vbc row at typical, slow, slow_cold and fast. Chain run, eqamp_vce row.
+   * - DR40
+     - serious
+     - Code 7 must give about 16.3 dB in the pair at slow for the best code to stay at 6 or below, and the first eqamp's code branches left 15 to 40 ohm of reactance on the emitter at its top code.
+     - A gate row on the eqamp: code 7 driven by a copy of the section's output follower into the load copy, at least 16.3 dB. The top code's emitter is about 4.6 ohm of switches in series with 2.5 ohm of MIM. Two stages were tried as the plan suggests and passed the gate, but their spread over the corners exceeds what the code can cover (design notes, Coil eqamp short of the gate at slow). The drawn single stage misses the gate at slow (13.9 dB), and the row stands in the pending list with three attempts.
+     - Eqamp run, gate row. Chain run, eqamp_top_code_db printed beside the pair's rows.
+   * - DR41
+     - serious
+     - A binary ladder of conductances on one node cannot hold all seven steps between 0.8 and 1.5 dB, and decoded branches compress the slow steps.
+     - Bits 0 and 1 short the two resistors of a series chain on the emitter, whose dB add almost evenly, and bit 2 is a PMOS shunt across the load, a separate factor. The steps still scale with the transistor: about 0.4 to 0.6 dB at slow against 1.1 to 1.4 dB at fast, so the eqamp's 0.8 dB row stays missed at slow while the pair's 1.5 dB row holds at fast.
+     - Eqamp run, step_min row. Chain run, pair_step row.
+   * - DR42
+     - serious
+     - Four pairs add their ripple, the chain's code picks the lowest gain above -9.5 dB, and a section in the chain is driven by a tuned eqamp collector, not 50 ohm.
+     - Pair ripple row at 1.2 dB. The pair bench drives its section from a copy of the eqamp at the same gain code, and searches the trim code at gain code 4, then the eight gain codes.
+     - Chain run, pair rows. The chain's code search comes with the drawn chain.
+   * - DR43
+     - serious
+     - The chain's noise row at 3 nV/rtHz cannot be met by any circuit.
+     - The row is set from its budget, 8 nV/rtHz, in the item that builds the chain.
+     - Pending list (chain-not-built).
+   * - DR44
+     - minor
+     - The bypass-MIM fault raised every code's gain, so the gain row could not catch it.
+     - Re-based on the new cell, the emitter bypass at ten times its area (23 pF) no longer fits the cell's outline, and the layout script refuses it. The fault is planted with that build as its check, since no row can be simulated from an outline that cannot be drawn.
+     - Eqamp run, faults check.
+   * - DR45
+     - minor
+     - The refs row held its outputs at 1.05 V, while an eqamp's pin reaches about 1.1 V at 1.35 V and -20 C.
+     - The coil eqamp's pin sits at 1.11 V at typical and 1.15 V at slow_cold. The refs row is set at 1.15 V in the item that draws refs.
+     - Eqamp run, vbc bench (it prints iref_v). Refs comes with the drawn chain.
+   * - DR46
+     - minor
+     - The eqamp item held a topology choice, a redraw, two faults, the pair and the records.
+     - One item, in the order asked: the gate, the circuit, the redraw, then the documents.
+     - This landing.
+   * - DR47
+     - serious
+     - A coil load without a cascode puts a negative resistance at Q1's base below the tank's resonance.
+     - The pair's ramp-and-spike bench runs at code 7. The design notes give the eqamp's input impedance from 2 to 60 GHz against the section's output impedance at code 7, with the net resistance where the net reactance crosses zero (``make pair-records``).
+     - Chain run, pair_stability row. The impedance record in the design notes.

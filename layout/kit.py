@@ -17,6 +17,12 @@ LAYERS = {
 }
 DRAWING, PIN, TEXT = 0, 2, 25
 GRID = 0.005
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# cut, pitch across and along the rows and metal margin of the via array above each metal;
+# the rows keep the wider spacing that large Via1 to Via4 arrays need (Vn.b1)
+ARRAYS = {"Metal1": ("Via1", 0.19, 0.41, 0.48, 0.06), "Metal2": ("Via2", 0.19, 0.41, 0.48, 0.06),
+          "Metal3": ("Via3", 0.19, 0.41, 0.48, 0.06), "Metal4": ("Via4", 0.19, 0.41, 0.48, 0.06),
+          "Metal5": ("TopVia1", 0.42, 0.84, 0.84, 0.45), "TopMetal1": ("TopVia2", 0.9, 1.96, 1.96, 0.5)}
 
 
 def load_library():
@@ -142,6 +148,21 @@ class Cell:
                 x, y = x0 + round(column * pitch, 3), y0 + round(row * row_pitch, 3)
                 self.box(layer, x, y, x + width, y + width)
         return columns * rows
+
+    def array(self, lower, box):
+        """Cuts from one metal to the next, centred in a box with the metals' margin; return the count."""
+        name, width, across, along, margin = ARRAYS[lower]
+        inner = box.enlarged(-margin, -margin)
+        if min(inner.width(), inner.height()) < width:
+            raise ValueError(f"no room for {name} in {box}")
+        return self.cuts(name, inner, width, across, row_pitch=along)
+
+    def stack(self, box, bottom, top):
+        """Every metal from bottom to top over a box, joined by full arrays; return the cuts a level."""
+        layers = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        for layer in layers:
+            self.metal(layer, box.left, box.bottom, box.right, box.top)
+        return [self.array(layer, box) for layer in layers[:-1]]
 
     def label(self, layer, name, left, bottom, right, top):
         """Pin box and port text on a metal, in the top cell."""

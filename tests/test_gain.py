@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from anotau.allpass import MeasurementError
-from anotau.gain import best_gain_code, gain_steps, level_db
+from anotau.gain import best_gain_code, gain_steps, level_db, reactance_crossings
 
 
 def test_level_on_a_grid_point():
@@ -65,3 +65,34 @@ def test_codes_refuse_a_gain_that_is_not_finite():
 def test_steps_refuse_a_single_code():
     with pytest.raises(ValueError, match="two gain codes"):
         gain_steps({0: 0.0})
+
+
+def test_crossing_of_a_series_tank():
+    f = np.linspace(1e9, 10e9, 901)
+    w = 2 * np.pi * f
+    z = 5 + 1j * w * 1e-9 + 1 / (1j * w * 1e-12)
+    (frequency, resistance), = reactance_crossings(f, z)
+    assert frequency == pytest.approx(1 / (2 * np.pi * math.sqrt(1e-9 * 1e-12)), rel=1e-3)
+    assert resistance == pytest.approx(5.0)
+
+
+def test_crossings_in_frequency_order_with_their_own_resistance():
+    f = np.linspace(1e9, 40e9, 3901)
+    w = 2 * np.pi * f
+    low = 1j * w * 1e-9 + 1 / (1j * w * 1e-12) - 20
+    high = 30 - 1j * w * 0.2e-9 - 1 / (1j * w * 0.2e-12)
+    z = np.where(f < 10e9, low, high)
+    crossings = reactance_crossings(f, z)
+    assert [round(resistance) for _, resistance in crossings] == [-20, 30]
+    assert crossings[0][0] < crossings[1][0]
+
+
+def test_no_crossing_for_a_capacitor():
+    f = np.linspace(1e9, 60e9, 60)
+    assert reactance_crossings(f, 50 + 1 / (2j * np.pi * f * 1e-13)) == []
+
+
+def test_crossings_refuse_a_garbled_sweep():
+    f = np.array([1e9, 2e9, 2e9])
+    with pytest.raises(MeasurementError):
+        reactance_crossings(f, np.array([1 + 1j, 1 - 1j, np.nan]))
