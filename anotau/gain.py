@@ -55,3 +55,12 @@ def reactance_crossings(f, z):
         crossings.append((float(f[index] + fraction * (f[index + 1] - f[index])),
                           float(r[index] + fraction * (r[index + 1] - r[index]))))
     return crossings
+
+
+def peak_frequency(f, t):
+    """Frequency of the largest magnitude of t in the sweep, refusing a peak at either end."""
+    f, t = _check_sweep(f, t)
+    index = int(np.argmax(np.abs(t)))
+    if index in (0, f.size - 1):
+        raise MeasurementError(f"the peak lies at the sweep's edge ({f[index] / 1e9:g} GHz)")
+    return float(f[index])

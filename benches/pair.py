@@ -7,10 +7,8 @@ import sys
 for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 
-import numpy as np
-
 from anotau.allpass import MeasurementError, fit_allpass, peak_db, read_wrdata, ripple_db
-from anotau.gain import best_gain_code, gain_steps, level_db
+from anotau.gain import best_gain_code, gain_steps, level_db, peak_frequency
 from anotau.trim import best_code
 
 import spice
@@ -90,7 +88,6 @@ def main():
     f_top, section_top = read_wrdata(folder / f"section_{trim}_{GAIN_CODES[-1]}.txt")
     _, pair_top = read_wrdata(folder / f"pair_{trim}_{GAIN_CODES[-1]}.txt")
     top_db = gains[GAIN_CODES[-1]] - level_db(f_top, section_top)
-    eqamp_top = np.abs(pair_top / section_top)
 
     print(f"pair: gain code {gain}; the rail at these codes", flush=True)
     expect = [f"{kind}_{tag}.txt" for kind in ("rail", "pair") for tag in ("shared", "apart")]
@@ -109,7 +106,7 @@ def main():
         "section_gain_db": section_db,
         "eqamp_gain_db": gains[gain] - section_db,
         "eqamp_top_code_db": top_db,
-        "eqamp_peak_ghz": f_top[np.argmax(eqamp_top)] / 1e9,
+        "eqamp_peak_ghz": peak_frequency(f_top, pair_top / section_top) / 1e9,
         "rail_db": rail_shared[0],
         "rail_ghz": rail_shared[1] / 1e9,
         "rail_eqamp_apart_db": rail_apart[0],

@@ -312,7 +312,9 @@ The SiGe original (A Millimeter-Wave Second-Order All-Pass Delay Network in BiCM
 Equalizing amplifier
 --------------------
 
-The eqamp (``circuit/eqamp.spice``) follows a section in the four-section chain and is meant to restore its loss. It is an AC-coupled common-emitter stage: a 1 pF input MIM, Q1 (npn13G2, four emitters) at 4.1 mA, a 110 ohm load whose top has its own 15 ohm and 2.2 pF, and 31 ohm of emitter degeneration with an 11 fF bypass MIM. The base is biased through 1 kohm from a replica, Qr with 1.05 kohm, which repeats Q1's Vbe plus its emitter drop from the 200 uA fed into iref. The gain code switches series-RC branches from the emitter to vss through sg13_lv_nmos switches at the emitter end: 45 fF on g0, 150 fF on g1 and 90 fF through two switches in series at code 3. The branches carry no DC, so the code moves the gain and not the bias. Open gain pins read as code 0. The cell is drawn by ``layout/eqamp.py`` at the macro's height, 33.20 by 173.49 um (5760 um2), with in and out on TopMetal2 at the macro's pin height, so that a macro, an eqamp and the next macro abut.
+The eqamp (``circuit/eqamp.spice``) follows a section in the four-section chain and restores its loss. It is an AC-coupled common-emitter stage: a 1 pF input MIM, Q1 (npn13G2, six emitters) at 4.15 mA, and a load that is a parallel tank, the 400 pH coil of ``circuit/eqcoil.spice`` (Q of 8 at 28 GHz) on the lc and lt pads with 500 ohm across it inside the cell. An 8 ohm rppd joins the collector to lc. The load top lt has its own 55 ohm and 0.8 pF, which take Q1's DC drop. The base is biased through 500 ohm from a replica, Qr with 1.44 kohm and 150 kohm in its base, which repeats Q1's Vbe plus its 60 ohm emitter drop from the 200 uA fed into iref and holds the current at the hot corners.
+
+The 3-bit gain code acts on two separate factors. Bits 0 and 1 short the 6 and 12.2 ohm of a series chain that a 2.3 pF MIM hangs on the emitter, with 200 um sg13_lv_nmos switches whose sources sit at 0 V. Bit 2 turns off a 7.3 um sg13_lv_pmos that shunts the load through 0.2 pF and 90 ohm, its source and n-well on lt, so that an open pin leaves the shunt on. Open pins read as code 0, the lowest gain, and code 7 is the highest. The code moves no DC. The cell is drawn by ``layout/eqamp.py`` at the macro's height, 32.92 by 173.49 um (5712 um2), with in and out on TopMetal2 at the macro's pin height, so that a macro, an eqamp and the next macro abut.
 
 .. list-table::
    :header-rows: 1
@@ -325,52 +327,62 @@ The eqamp (``circuit/eqamp.spice``) follows a section in the four-section chain 
      - from the section's out, AC-coupled
    * - out
      - right, TopMetal2 at y = 160.56
-     - to the next section's in, at the load's DC level
+     - to the next section's in
+   * - lc, lt
+     - top, 4 um TopMetal2 pads at x = 30.33 and 5.00
+     - the coil, its collector end on lc
    * - iref
-     - top, Metal3
-     - 200 uA into the pin, which sits near 1.0 V
-   * - g0, g1
-     - top, Metal3
+     - top, Metal3 at x = 0.80
+     - 200 uA into the pin, which sits at 1.10 to 1.15 V
+   * - g0, g1, g2
+     - top, Metal3 at x = 9.63, 13.07 and 16.51
      - static gain code from the 1.2 V domain, 0 when open
    * - vdd, vss
      - bottom, the macro's rails
-     - 4.1 mA at typical
+     - 4.15 mA at typical
 
-The gain at 28 GHz at each code, from a 25 ohm source into the load copy, on the extracted eqamp (eqamp sign-off run of 2026-12-21, ``signoff run signoff/eqamp.toml``):
+The gain at 28 GHz from a 25 ohm source into the load copy, and the gate figure (code 7 driven by a copy of the section's output follower), on the extracted eqamp (eqamp sign-off run of 2026-12-21, ``signoff run signoff/eqamp.toml``):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code 0
-     - Code 1
-     - Code 2
-     - Code 3
-     - Fall from 20 to 36 GHz at code 3
+     - Code 7
+     - Change from 20 to 36 GHz at code 7
+     - Gate, code 7
+     - Idle Vbc
      - Supply current
    * - typical
-     - 6.37 dB
-     - 7.80 dB
-     - 8.80 dB
-     - 9.62 dB
-     - 1.47 dB
-     - 4.08 mA
+     - 11.26 dB
+     - 16.49 dB
+     - +0.61 dB
+     - 16.58 dB
+     - -0.096 V
+     - 4.16 mA
    * - slow
-     - 5.22 dB
-     - 6.52 dB
-     - 7.25 dB
-     - 7.84 dB
-     - 2.40 dB
-     - 3.58 mA
+     - 10.14 dB
+     - 13.78 dB
+     - -0.69 dB
+     - 13.87 dB
+     - +0.055 V
+     - 4.03 mA
+   * - slow_cold
+     - 11.41 dB
+     - 15.90 dB
+     - -0.17 dB
+     - 16.02 dB
+     - +0.078 V
+     - 3.74 mA
    * - fast
-     - 7.16 dB
-     - 8.59 dB
-     - 9.76 dB
-     - 10.80 dB
-     - 0.50 dB
-     - 4.49 mA
+     - 11.62 dB
+     - 18.43 dB
+     - +1.83 dB
+     - 18.50 dB
+     - -0.273 V
+     - 4.15 mA
 
-The pair is one section followed by its eqamp on the 1 nH feed, the load copy on the eqamp's output. Its bench (``benches/pair.py``) picks the trim code from the section's own ratio as the section's bench does, then the gain code whose pair gain at 28 GHz lies nearest 0 dB. The figures are from the chain's sign-off run of 2026-12-21 (``signoff run signoff/chain.toml``, extracted macro and eqamp):
+The pair is one section followed by its eqamp on the 1 nH feed, the load copy on the eqamp's output, the section driven by a copy of the eqamp at the same gain code. Its bench (``benches/pair.py``) picks the trim code from the section's own ratio at gain code 4, as the section's bench does, then the gain code whose pair gain at 28 GHz lies nearest 0 dB. The figures are from the chain's sign-off run of 2026-12-21 (``signoff run signoff/chain.toml``, extracted macro and eqamp):
 
 .. list-table::
    :header-rows: 1
@@ -379,31 +391,35 @@ The pair is one section followed by its eqamp on the 1 nH feed, the load copy on
      - Trim code
      - Gain code
      - Pair gain at 28 GHz
+     - Gain over the codes
      - Ripple 20 to 36 GHz
      - Section in the pair
    * - typical
-     - 3
-     - 3
-     - -3.76 dB
-     - 2.83 dB
-     - -13.37 dB
+     - 2
+     - 6
+     - -0.25 dB
+     - -3.21 to +0.52 dB
+     - 5.63 dB
+     - -15.55 dB
    * - slow
      - 3
-     - 3
-     - -8.05 dB
-     - 4.97 dB
-     - -15.87 dB
+     - 7
+     - -4.62 dB
+     - -7.07 to -4.62 dB
+     - 6.31 dB
+     - -18.28 dB
    * - fast
      - 3
-     - 3
-     - -0.90 dB
-     - 1.10 dB
-     - -11.69 dB
+     - 1
+     - +0.12 dB
+     - -0.57 to +4.83 dB
+     - 3.80 dB
+     - -12.27 dB
 
 .. image:: datasheet_pair.png
-   :alt: pair gain at the four gain codes at typical and slow, with the section's own ratio
+   :alt: pair gain at the eight gain codes at typical and slow, with the section's own ratio
 
-The eqamp is short of the gain the pair needs at every corner, and the top code is the best everywhere. The pair's gain row (within 0.75 dB of 0 dB) is met at no corner and its ripple row (1.5 dB) only at fast. The eqamp's largest Vce at 1.65 V is 1.10 V, and the pair settles to 0.06 mV after a supply ramp and an input spike. The design notes give the bound that one stage at this current can reach, and the project's pending list the attempts.
+The pair's gain row (within 0.75 dB of 0 dB) is met at typical and fast and missed at slow, where the top code lacks about 4 dB. Its ripple row (1.2 dB) is missed at every corner, because the drawn tank peaks near 27 GHz in the band. The eqamp's largest Vce at 1.65 V is 1.30 V, and the pair settles after a supply ramp and an input spike at code 7. Note that the gain steps are not monotonic at slow and typical between codes 3 and 4, where the emitter bits open and the load shunt turns off at once. The design notes give the eqamp's input impedance against the section's output (the sum stays capacitive from 2 to 60 GHz, with at least 4.9 ohm of resistance) and the pair at the passive crossings, and the project's pending list the attempts.
 
 Application notes
 -----------------
@@ -426,7 +442,7 @@ Each code step lowers f0 by 0.38 to 0.75 GHz. Code 3 is the untrimmed setting. M
 Cascading sections
 ~~~~~~~~~~~~~~~~~~
 
-Connect one section's out to the next section's in. Each section loses about 12.0 dB (K near -0.25), so a cascade of four loses about 48 dB and needs gain between sections in a real front end. The eqamp above is the gain this project provides, and it restores only part of the loss. Note that the benches drive in from 50 ohm and load out with a follower copy. Driven from the previous section's follower, a section sees another source impedance, and this project has not simulated a cascade on transistors. Trim each section on its own, in place.
+Connect one section's out to the next section's in. Each section loses about 12.0 dB (K near -0.25), so a cascade of four loses about 48 dB and needs gain between sections in a real front end. The eqamp above is the gain this project provides, and at slow it restores only part of the loss. Note that the benches drive in from 50 ohm and load out with a follower copy. Driven from the previous section's follower, a section sees another source impedance, and this project has not simulated a cascade on transistors. Trim each section on its own, in place.
 
 Host supply
 ~~~~~~~~~~~
@@ -440,4 +456,4 @@ Open items
 
 The trim bank misses the architecture's budgets of 3 ohm of added tank loss at code 7 and 10 fF of stray capacitance at code 0 (9.9 ohm and 18.5 fF at typical, extracted cell). The sg13_lv_nmos switch's on-resistance and off capacitance set both figures against the tuning range the passive crossings need. Both rows stand unmet in the project's pending list, with their recorded attempts. The drawn macro adds 3.3 fF to lb and 6.5 fF to the collector net, against the plan's 2 and 5 fF, because the coil lead must cross the band that holds trim. C1 takes up the difference and every row is met, and the budget stands in the pending list. The stretch row on dtau (35 ps) is met at every corner. The stretch row on ripple (1.5 dB) is missed at slow (2.09 dB) and with slow transistors and fast passives (1.98 dB).
 
-The eqamp's smallest gain step is 0.59 dB at slow against its 0.8 dB row, and the pair's gain, ripple and code rows are missed as given above. The eqamp also misses the plan's budgets for its gain range, its tilt and its output pole. All stand in the pending list, each row with three recorded attempts. The planted slip of the eqamp's bypass MIM cannot be counted as caught while the rows it targets fail on their own.
+The eqamp misses its gate at slow and slow_cold (13.87 and 16.02 dB against 16.3 dB) and its 0.8 dB step row at every corner, and the pair misses its gain and code rows at slow and its ripple row at every corner, as given above. The eqamp also misses the plan's budgets for monotonic steps and for its tilt at slow. All stand in the pending list, each row with three recorded attempts.

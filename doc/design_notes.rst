@@ -372,11 +372,11 @@ The eqamp adds at most 1.2 dB (fast), and at slow its branches lower the rail's 
 
 Coil eqamp short of the gate at slow
 ------------------------------------
-The plan asks code 7 for about 16.3 dB in the pair at slow, so that the pair's best code stays at 6 or below. The eqamp run's gate row drives the eqamp at code 7 from a copy of the section's output follower (``benches/eqamp_bound.sp``, the drawn outbuf fed through 47 ohm, as the core's collector feeds it) into the load copy, with the coil and its leads. The pair bench prints the same figure in the pair itself (eqamp_top_code_db, v(out)/v(mid) at code 7). On the schematic, one stage at 4.1 mA with the coil and a ladder on its emitter reached 16.4 to 16.7 dB in the pair at slow (hand runs of ``benches/pair.py`` with the extracted macro of commit 29fee14, scratch trees, not kept), about the gate. Two stages within the same current reached 19.2 dB (doc/eqamp_attempts/redesign_2_two_stages.rst), but the pair's gain at code 7 then spans 12.3 dB from slow to fast, more than seven steps of at most 1.5 dB can cover, so the single stage was drawn. Drawn and extracted it gives 13.9 dB at slow on the gate bench and 16.5 dB at typical (eqamp run), so the gate row is missed at slow and slow_cold and stands in the pending list with its attempts.
+The plan asks code 7 for about 16.3 dB in the pair at slow, so that the pair's best code stays at 6 or below. The eqamp run's gate row drives the eqamp at code 7 from a copy of the section's output follower (``benches/eqamp_bound.sp``, the drawn outbuf fed through 47 ohm, as the core's collector feeds it) into the load copy, with the coil and its leads. The pair bench prints the same figure in the pair itself (eqamp_top_code_db, v(out)/v(mid) at code 7). On the schematic, one stage at 4.1 mA with the coil and a ladder on its emitter reached 16.4 to 16.7 dB in the pair at slow (hand runs of ``benches/pair.py`` with the extracted macro of commit 29fee14, scratch trees, not kept), about the gate. Two stages within the same current reached 19.2 dB (doc/eqamp_attempts/redesign_2_two_stages.rst), but the pair's gain at code 7 then spans 12.3 dB from slow to fast, more than seven steps of at most 1.5 dB can cover, so the single stage was drawn. Drawn and extracted it gives 13.9 dB at slow, 16.0 dB at slow_cold and 16.6 dB at typical on the gate bench (eqamp run), so the gate row is missed at slow and slow_cold and stands in the pending list with its attempts.
 
 Load and gain code of the coil eqamp
 ------------------------------------
-The coil sits across the collector load as a parallel tank, with 500 ohm across it, and the load top's own 40 ohm takes Q1's DC drop to lt. Shunt peaking was not drawn. It keeps the load resistor's DC drop in series with the coil and breaks the Vbc row at 1.35 V and -20 C, and without that drop the tank's gain is higher for the same current. An 8 ohm rppd joins the collector to the lc pad, so that out and lc are two nets for LVS.
+The coil sits across the collector load as a parallel tank, with 500 ohm across it, and the load top's own 55 ohm takes Q1's DC drop to lt. Shunt peaking was not tried. It keeps a load resistor's DC drop in series with the coil, and the first eqamp, with 0.45 V across its 110 ohm load, already sat at +0.24 V of idle Vbc at 1.35 V and -20 C against the +0.15 V row (Idle Vbc of the eqamp, below). The load top first had 40 ohm, and the Vce row then read 1.515 V at fast and -20 C, with the -14 dBm tone fed through the drive copy at code 7, so it was raised to 55 ohm (1.46 V on the same deck). The Vce deck now feeds the tone from 50 ohm straight into the section's input, as the row says, and reads 1.30 V there (chain run). An 8 ohm rppd joins the collector to the lc pad, so that out and lc are two nets for LVS.
 
 A shunt switched at vss lowers the gain while its NMOS is on, so a bit on the load would read backwards with open pins at code 0. The load's bit (bit 2) is therefore a PMOS whose source and n-well sit on lt, the load top, which is an AC ground. Its gate is low with an open pin, so the shunt is on and the gain lowest, and the 1.2 V logic high leaves it 0.1 to 0.16 V of Vsg, off. Bits 0 and 1 short the two resistors of a series chain (6 and 12.2 ohm) that a 2.3 pF MIM hangs on the emitter. The chain carries no DC, so both NMOS switches sit at 0 V with the whole logic level on their gates, and the code does not move the bias. At code 7 the emitter sees about 4.6 ohm of switches beside their resistors in series with the MIM's 2.5 ohm of reactance, the nearest to an RF short that the area allows. The series chain adds its dB almost evenly for two bits, which a binary ladder of conductances on one node cannot do (DR41).
 
@@ -399,3 +399,95 @@ The first drawing of the coil eqamp lost about 5 dB at code 7 against its schema
 Idle Vbc of the eqamp
 ---------------------
 The vbc bench (``benches/eqamp_vbc.sp``) ramps the supply and reads Q1's base less its collector after 35 ns, with the gain pins open. The coil eqamp gives +0.017 V at slow_cold, -0.012 V at slow, -0.159 V at typical and -0.329 V at fast (eqamp run, extracted), against the row's +0.15 V. The first eqamp, whose 110 ohm load dropped 0.45 V, gave +0.238 V at slow_cold and +0.013 V at typical on its extracted layout (the same deck with that cell's ports, ``signoff sim`` of a configuration that adds the slow_cold corner to signoff/eqamp.toml of commit 29fee14, run on 2026-12-21).
+
+Eqamp's input against the section's output
+------------------------------------------
+Below its tank's resonance the coil load is inductive, and Q1's Cbc turns it into a negative resistance at the base. The impedance bench (``benches/pair_impedance.py``, run by ``make pair-records`` of 2026-12-21, extracted macro and eqamp) measures the eqamp's input at code 7, with its coil and the load copy, and the section's output, with the section driven by a copy of the eqamp, from 2 to 60 GHz. Their sum is the impedance of the loop that joins them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eqamp input at 28 GHz
+     - Section output at 28 GHz
+     - Least Re(Zin), at
+     - Least resistance of the sum, at
+     - Largest reactance of the sum
+   * - typical
+     - 10.4 - j30.8 ohm
+     - 24.1 - j2.2 ohm
+     - -9.2 ohm, 19.0 GHz
+     - 14.9 ohm, 18.8 GHz
+     - -31.8 ohm (30.6 GHz)
+   * - slow
+     - 14.4 - j33.1 ohm
+     - 28.6 - j4.7 ohm
+     - -3.4 ohm, 18.8 GHz
+     - 25.4 ohm, 18.8 GHz
+     - -37.5 ohm (29.4 GHz)
+   * - fast
+     - 6.7 - j29.7 ohm
+     - 19.4 - j1.1 ohm
+     - -14.6 ohm, 19.0 GHz
+     - 4.9 ohm, 19.0 GHz
+     - -28.6 ohm (31.6 GHz)
+
+The eqamp's input resistance is negative near 19 GHz at every corner, but the sum's reactance stays capacitive over the whole sweep, so it never crosses zero and no series resonance forms at the section's output. Its resistance stays positive, with the least margin at fast (4.9 ohm). The ramp-and-spike bench at code 7 settles at every corner (pair_stability in the chain run).
+
+Pair at the passive crossings
+-----------------------------
+``make pair-records`` of 2026-12-21 also ran the pair bench at the two passive crossings, which signoff/chain.toml does not hold (extracted macro and eqamp). With slow transistors and fast passives the best trim code is 5 and the best gain code 7, and the pair gives -6.39 dB at 28 GHz, 5.6 dB under the gain window's lower edge, with 5.27 dB of ripple. With fast transistors and slow passives the codes are 0 and 0, and the pair gives +1.27 dB, 0.52 dB over its upper edge, with 4.87 dB of ripple. The code covers neither crossing, and a fourth bit would not close the gap at slow transistors with fast passives, which lacks gain at the top code, as slow does.
+
+Pair with the coil eqamp, before and after
+------------------------------------------
+The first eqamp's figures are from the chain run of commit 29fee14 and its bound bench on that commit, the coil eqamp's from the chain run and the eqamp run of 2026-12-21 on this tree, all extracted. The coil eqamp's bound is its gate bench, code 7 driven by a copy of the section's output follower, which sets the same ceiling that the first eqamp's undegenerated bound did.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bound, first
+     - Bound, coil
+     - Pair gain, first
+     - Pair gain, coil
+     - Ripple, first
+     - Ripple, coil
+     - Best code, first
+     - Best code, coil
+   * - typical
+     - 13.8 dB
+     - 16.6 dB
+     - -3.76 dB
+     - -0.25 dB
+     - 2.83 dB
+     - 5.63 dB
+     - 3 of 3
+     - 6 of 7
+   * - slow
+     - 11.7 dB
+     - 13.9 dB
+     - -8.05 dB
+     - -4.62 dB
+     - 4.97 dB
+     - 6.31 dB
+     - 3 of 3
+     - 7 of 7
+   * - fast
+     - 15.9 dB
+     - 18.5 dB
+     - -0.90 dB
+     - +0.12 dB
+     - 1.10 dB
+     - 3.80 dB
+     - 3 of 3
+     - 1 of 7
+
+The coil raised the ceiling by 2.2 to 2.8 dB, and the 3-bit code spans 4.8 to 5.4 dB over its codes, so the gain row is now met at typical and fast. The pair also drives its section from a copy of the eqamp now, which lowers the section's gain at 28 GHz by about 2 dB at typical and slow against the 50 ohm drive of the first pair bench (-15.55 and -18.28 dB against -13.37 and -15.87 dB), and the coil eqamp's gain rises with the code less at slow, so slow keeps the top code and misses the row by 3.9 dB.
+
+Pair ripple with the coil eqamp
+-------------------------------
+Driven by a copy of the eqamp and loaded by the eqamp at the chosen code, the section falls by 4.4 dB from 20 to 36 GHz at slow, 3.6 dB at typical and 1.8 dB at fast, where it fell 1.9 dB at slow into its own load copy from 50 ohm. The eqamp at the same code changes by -0.7, +0.8 and +2.9 dB over the band. The drawn eqamp's tank, with its extracted capacitance, resonates near 27 GHz (eqamp_peak_ghz 26.0 to 27.75 GHz), so its gain peaks in the band instead of rising across it, and the pair's ripple is 3.80 dB at fast, 5.63 dB at typical and 6.31 dB at slow. A smaller coil moves the peak up but takes gain that slow cannot spare. A sweep of ideal parts around Q1 on the same pair (an ideal sink, an ideal emitter resistance and an ideal shunt across a tank of 350 to 700 pH with 300 ohm to 100 kohm across it, scratch decks, not kept) found 2.0 dB at typical as the least ripple with the pair's gain inside its window, so the 1.2 dB row is out of reach for one tuned stage with this section. The row stands in the pending list.
+
+Signal on the rail with the coil eqamp
+--------------------------------------
+The pair bench measures v(vdd)/v(sin) on the 1 nH feed at the chosen codes, once with the eqamp on the shared rail and once on a stiff source of its own (chain run of 2026-12-21, extracted): -41.9 and -41.4 dB at typical, -49.9 and -43.5 dB at slow, -39.1 and -40.6 dB at fast, each the peak over 20 to 36 GHz. The eqamp adds at most 1.4 dB (fast), and at slow its current on the rail partly cancels the section's.

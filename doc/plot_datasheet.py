@@ -242,9 +242,9 @@ def plot_pair(run, out):
         folder = run.folder("pair", corner)
         trim = int(run.figure("pair", corner, "trim_code"))
         best = int(run.figure("pair", corner, "gain_code"))
-        for gain in range(4):
+        for gain in range(8):
             f, t = read_wrdata(folder / f"pair_{trim}_{gain}.txt")
-            width = 2.0 if gain == best else 1.0
+            width = 2.0 if gain == best else 0.8
             axis.plot(f / 1e9, 20 * np.log10(np.abs(t)), linewidth=width, label=f"gain code {gain}")
         f, t = read_wrdata(folder / f"section_{trim}_{best}.txt")
         axis.plot(f / 1e9, 20 * np.log10(np.abs(t)), "k--", linewidth=1.0, label="section, in the pair")
@@ -252,8 +252,8 @@ def plot_pair(run, out):
         axis.set_title(f"{corner}, trim code {trim}, best gain code {best}", fontsize=9)
         axis.set_xlabel("frequency (GHz)")
         report(f"pair at {corner}, trim code {trim}, gain code {best}")
-    axes[0].set_ylabel("v(out)/v(in) (dB)")
-    axes[0].legend(fontsize=7)
+    axes[0].set_ylabel("v(out)/v(sin) (dB)")
+    axes[0].legend(fontsize=6, ncol=2)
     save(figure, run, out / "datasheet_pair.png")
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from anotau.allpass import MeasurementError
-from anotau.gain import best_gain_code, gain_steps, level_db, reactance_crossings
+from anotau.gain import best_gain_code, gain_steps, level_db, peak_frequency, reactance_crossings
 
 
 def test_level_on_a_grid_point():
@@ -96,3 +96,21 @@ def test_crossings_refuse_a_garbled_sweep():
     f = np.array([1e9, 2e9, 2e9])
     with pytest.raises(MeasurementError):
         reactance_crossings(f, np.array([1 + 1j, 1 - 1j, np.nan]))
+
+
+def test_peak_of_a_tuned_load():
+    f = np.linspace(10e9, 50e9, 161)
+    w = 2 * np.pi * f
+    z = 1 / (1 / 300 + 1 / (1j * w * 0.4e-9) + 1j * w * 80e-15)
+    assert peak_frequency(f, z) == pytest.approx(1 / (2 * np.pi * math.sqrt(0.4e-9 * 80e-15)), abs=0.25e9)
+
+
+def test_peak_refuses_a_rising_response():
+    f = np.linspace(10e9, 50e9, 41)
+    with pytest.raises(MeasurementError, match="edge"):
+        peak_frequency(f, 1j * f)
+
+
+def test_peak_refuses_a_garbled_sweep():
+    with pytest.raises(MeasurementError):
+        peak_frequency(np.array([1e9, 2e9]), np.array([1.0, np.inf]))

@@ -109,7 +109,7 @@ The five active cells, the supply filters and the eqamp are drawn by one short k
 | trim | | stray capacitance to vss at code 0, at most 10 fF | 18.5 fF, unmet | 19.5 fF (slow) |
 | outbuf | 2041 um2 (2500 um2) | gain at 28 GHz into the load copy, at least -2 dB | -0.80 dB | -1.12 dB (slow) |
 | railf | 7656 um2 (8000 um2) | rail to R2's top feed at 20 GHz, loaded by apcore's own 10 ohm and Ctop, at most -15 dB | -20.0 dB | -18.6 dB (fast) |
-| eqamp | 5760 um2 (6000 um2) | smallest gain step between adjacent codes at 28 GHz, 25 ohm source into the load copy, at least 0.8 dB | 0.82 dB | 0.59 dB (slow), unmet |
+| eqamp | 5712 um2 (6000 um2) | smallest gain step between adjacent codes at 28 GHz, 25 ohm source into the load copy, at least 0.8 dB | -0.22 dB, unmet | -0.54 dB (slow), unmet |
 
 The trim bank's two rows hold the plan's budgets, which the bank widened for the passive crossings cannot meet with the sg13_lv_nmos switch. The switch alone was characterised (`make switch`, doc/switch.rst), and the design notes derive from it the least loss and stray that any bank of this switch can reach with the range the crossings need: both budgets are out of reach at slow. Four attempts are recorded in doc/trim_attempts/, and each row names them as out of reach in `signoff/trim.toml`, so `signoff run signoff/trim.toml` ends SIGNOFF OPEN with both rows printed as unmet.
 
@@ -131,21 +131,34 @@ Emitter returns use via arrays, and the scripts' comments give the vss drop by h
 
 ## Equalizing amplifier and the pair
 
-The eqamp (circuit/eqamp.spice) is the gain stage that follows each section in the planned four-section chain. It is one AC-coupled common-emitter stage at 4.1 mA with a 110 ohm load, whose top has its own RC, 31 ohm of emitter degeneration and a 2-bit static gain code (g0, g1, open pins give code 0) that switches series-RC branches onto the emitter. Its base bias comes from a replica fed by iref. The cell is drawn at the macro's height with in and out at the macro's pin height, so that a macro, an eqamp and the next macro abut.
+The eqamp (circuit/eqamp.spice) is the gain stage that follows each section in the planned four-section chain. It is one AC-coupled common-emitter stage, six npn13G2 emitters at 4.15 mA, whose load is a parallel tank: a 400 pH coil outside the cell on its lc and lt pads (circuit/eqcoil.spice, Q of 8 at 28 GHz, with 3 fF of lead on each pad in the fixtures) with 500 ohm across it. The load top lt has its own 55 ohm and 0.8 pF, and the base bias comes from a replica fed by iref. A 3-bit static gain code sets the gain in two separate factors. Bits 0 and 1 short the two resistors of a series chain that a 2.3 pF MIM hangs on the emitter, and bit 2 turns off a PMOS shunt across the load, whose source sits on lt. Open pins give code 0, the lowest gain. The cell is drawn at the macro's height with in and out at the macro's pin height, so that a macro, an eqamp and the next macro abut.
 
-signoff/chain.toml starts the chain's configuration with the pair: one macro with its eqamp, the load copy on the eqamp's output, on the fixture's 1 nH feed, at typical, slow and fast. Its pair bench searches the trim code on the section's own ratio, then the gain code whose pair gain at 28 GHz lies nearest 0 dB. Figures are from `signoff run signoff/chain.toml` of 2026-12-21 on this tree, extracted macro and extracted eqamp:
+| Port | Direction | Use |
+|---|---|---|
+| in | input, left edge, TopMetal2 at y = 160.56 | from the section's out, AC-coupled |
+| out | output, right edge, TopMetal2 at y = 160.56 | to the next section's in |
+| lc, lt | tank, top edge, 4 um TopMetal2 pads at x = 30.33 and 5.00 | the coil, collector end on lc |
+| iref | input, top edge, Metal3 at x = 0.80 | 200 uA into the pin, which sits at 1.10 to 1.15 V |
+| g0, g1, g2 | input, top edge, Metal3 at x = 9.63, 13.07, 16.51 | static gain code from the 1.2 V domain, 0 when open |
+| vdd, vss | supply, the macro's rails | 4.15 mA at typical |
 
-| Row | Limit | Typical | Worst corner |
-|---|---|---|---|
-| Pair gain at 28 GHz, best trim and gain codes | -0.75 to +0.75 dB | -3.76 dB, unmet | -8.05 dB (slow), -0.90 dB at fast |
-| Largest step between adjacent gain codes | at most 1.5 dB | 1.36 dB | 1.42 dB (fast) |
-| Pair ripple 20 to 36 GHz | at most 1.5 dB | 2.83 dB, unmet | 4.97 dB (slow), 1.10 dB at fast |
-| Best gain code | 1 or 2, typical only | 3, unmet | typical only |
-| Largest eqamp HBT Vce at 1.65 V, -14 dBm tone | at most 1.5 V | 1.07 V (85 C) | 1.10 V (fast, 85 C) |
-| Eqamp supply current | at most 4.3 mA, typical only | 4.08 mA | typical only |
-| Pair output ringing after ramp and spike | at most 1 mV | 0.031 mV | 0.059 mV (slow) |
+signoff/eqamp.toml judges the cell alone at typical, slow, slow_cold and fast: DRC, LVS, the area, the gate (code 7 driven by a copy of the section's output follower, at least 16.3 dB), Q1's idle Vbc and the smallest step between codes from a 25 ohm source. signoff/chain.toml judges the pair: one macro with its eqamp, the load copy on the eqamp's output, on the fixture's 1 nH feed, the section driven by a copy of the eqamp at the same gain code, as the chain's inner sections are. Its pair bench searches the trim code on the section's own ratio at gain code 4, then the eight gain codes, and takes the code whose pair gain at 28 GHz lies nearest 0 dB. Figures are from `signoff run signoff/eqamp.toml` and `signoff run signoff/chain.toml` of 2026-12-21 on this tree, extracted macro and extracted eqamp:
 
-The eqamp falls about 4 dB short of the gain the pair needs at typical and 8 dB short at slow. The best gain code is therefore the top one at every corner, and the pair's gain, ripple and code rows are missed, as is the eqamp's own step row at slow. The design notes give the bound that one stage at this current reaches (Equalizing amplifier short of the pair's gain) and why the steps shrink at slow. Three attempts for each missed row are recorded in doc/eqamp_attempts/, and `signoff/pending` lists the rows, so both configurations end SIGNOFF OPEN. The datasheet gives the eqamp's gain at each code and the pair's response.
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Gate: eqamp gain at code 7, driven by the section's follower | at least 16.3 dB | 16.6 dB | 13.9 dB, unmet | 18.5 dB |
+| Eqamp's smallest step, 25 ohm source | at least 0.8 dB | -0.22 dB, unmet | -0.54 dB, unmet | +0.35 dB, unmet |
+| Q1's idle Vbc | at most +0.15 V | -0.10 V | +0.06 V (+0.08 V at slow_cold) | -0.27 V |
+| Pair gain at 28 GHz, best codes | -0.75 to +0.75 dB | -0.25 dB (code 6) | -4.62 dB (code 7), unmet | +0.12 dB (code 1) |
+| Best gain code | 1 to 6 | 6 | 7, unmet | 1 |
+| Largest step between adjacent gain codes | at most 1.5 dB | 0.88 dB | 0.61 dB | 1.17 dB |
+| Pair ripple 20 to 36 GHz | at most 1.2 dB | 5.63 dB, unmet | 6.31 dB, unmet | 3.80 dB, unmet |
+| Eqamp's gain peak at code 7 in the pair | at least 25 GHz | 27.0 GHz | 26.0 GHz | 27.75 GHz |
+| Largest eqamp HBT Vce at 1.65 V, -14 dBm tone, code 7 | at most 1.5 V | 1.23 V (-20 C) | 1.14 V (-20 C) | 1.30 V (-20 C) |
+| Eqamp supply current, typical | at most 4.3 mA | 4.15 mA | | |
+| Pair output ringing after ramp and spike, code 7 | at most 1 mV | | | |
+
+The coil raised the eqamp's ceiling by 2.2 to 2.8 dB over the first, resistive eqamp, and the pair's gain row is now met at typical and fast. At slow the top code still lacks about 4 dB, because the drawn tank and input carry about 2 dB more capacitance than the schematic and the section loses more when a tuned eqamp drives it. The tank peaks near 27 GHz, so the pair's ripple stays far over its row. The design notes give the gate, the choice of load and code, the extracted tank, the ripple bound, the eqamp's input impedance against the section's output and the pair at the passive crossings. Three attempts for each missed row are recorded in doc/eqamp_attempts/, and `signoff/pending` lists the rows, so both configurations end SIGNOFF OPEN. The datasheet gives the eqamp's gain at each code and the pair's response.
 
 ## Getting started
 
@@ -166,8 +179,8 @@ make test
 | signoff/macro.toml, DRC, LVS, LEF, outline, power and the trim-pin fault | 14 s |
 | signoff/railf.toml | 8 s |
 | signoff/bias.toml, infol.toml, apcore.toml, trim.toml, outbuf.toml | 8 to 14 s each, 48 s in all |
-| signoff/eqamp.toml, DRC, LVS, area and the step row at three corners, the bypass-MIM fault | 17 s |
-| signoff/chain.toml, the pair's rows at three corners, its stability transient and the bypass-MIM fault | 6 min 54 s |
+| signoff/eqamp.toml, DRC, LVS, area, gate, Vbc and step rows at four corners, the bypass-MIM fault | @EQTIME@ |
+| signoff/chain.toml, the pair's rows at three corners, its stability transient and the eqamp coil fault | @CHTIME@ |
 
 With the set-up, the tests and the layouts, the whole CI run took 22 min 21 s.
 
@@ -177,9 +190,9 @@ To run one bench at one corner while you work, give the bench and the corner:
 make stability CORNER=slow
 ```
 
-The benches are `ac`, `p1db`, `model`, `power`, `sinks`, `supply`, `vce` and `stability`, and the corners are `typical`, `slow`, `slow_cold`, `fast`, `slow_fast_passives` and `fast_slow_passives`. The pair's benches are `pair`, `pair_power`, `pair_vce` and `pair_stability` (`make pair CORNER=slow`), at `typical`, `slow` and `fast`.
+The benches are `ac`, `p1db`, `model`, `power`, `sinks`, `supply`, `vce` and `stability`, and the corners are `typical`, `slow`, `slow_cold`, `fast`, `slow_fast_passives` and `fast_slow_passives`. The pair's benches are `pair`, `pair_power`, `pair_vce` and `pair_stability` (`make pair CORNER=slow`), at `typical`, `slow` and `fast`. The pair bench drives its section from a copy of the eqamp (benches/pair_drive.spice), and the power, Vce and stability decks drive it from 50 ohm (benches/pair_direct.spice), because the stability transient with the copy did not finish within sign-off's 30 minutes at slow.
 
-Five long runs stay outside CI, and their results are recorded in `doc/`:
+Six long runs stay outside CI, and their results are recorded in `doc/`:
 
 | Command | What it does | Record |
 |---|---|---|
@@ -187,6 +200,7 @@ Five long runs stay outside CI, and their results are recorded in `doc/`:
 | `make crossings` | the ac, power and stability benches at the six crossings | doc/crossings.rst |
 | `make pulses` | frequency-coded tone bursts through the Verilog-A model, one section and a cascade of four, and a short record on the extracted transistors at typical | doc/pulses.rst |
 | `make switch` | one sg13_lv_nmos trim switch alone at typical, slow and fast: on-resistance and off capacitance at 28 GHz | doc/switch.rst |
+| `make pair-records` | the pair at the two passive crossings, and the eqamp's input impedance at code 7 against the section's output at typical, slow and fast | doc/design_notes.rst |
 | `make supply-paths` | the supply bench at typical and slow, then v(net)/v(vdd) at 28 GHz for each net from railf's feeds to out | doc/design_notes.rst |
 
 The optimizer is not run on the drawn macro, whose extraction is flat, so the leaf values it edits would not reach the netlist. It stops with a message unless it runs on the schematic, and a schematic run now carries no inter-cell wiring at all, because the three wire estimates are gone from circuit/anotau.spice. The records of its earlier runs on the extracted core stand.
@@ -195,16 +209,16 @@ The optimizer is not run on the drawn macro, whose extraction is flat, so the le
 
 | Path | Contents |
 |---|---|
-| circuit/ | one block a file: bias, infol, apcore, coil, trim, outbuf, railf, the macro anotau (ports la and lb for the coil) and its xschem symbol, and the eqamp |
+| circuit/ | one block a file: bias, infol, apcore, coil, trim, outbuf, railf, the macro anotau (ports la and lb for the coil) and its xschem symbol, the eqamp (ports lc and lt for its coil) and the eqamp's coil |
 | layout/ | the klayout.db scripts of bias, infol, apcore, trim, outbuf, railf, the macro and the eqamp, the LEF writer, and the PCell loader and drawing helpers they share |
 | model/ | the Verilog-A model of one section, compiled by OpenVAF in each run's folder |
-| benches/ | ngspice decks, the fixture they share (with the coil and its leads), the ac, p1db, model, sinks and supply commands, each drawn cell's own bench, the eqamp's gain and bound benches, the trim switch bench, and the pair's fixture, command bench and decks |
+| benches/ | ngspice decks, the fixture they share (with the coil and its leads), the ac, p1db, model, sinks and supply commands, each drawn cell's own bench, the eqamp's gain, gate and Vbc benches, the trim switch bench, and the pair's fixture, its two drives, command benches and decks |
 | anotau/ | the all-pass fit, ripple, group delay, noise average, trim-code and gain-code selection, tone amplitude, compression point and the netlist search that finds the sinks |
-| scripts/ | the optimizer, the crossing runs with their configuration, the pulse records, the trim switch's configuration and the supply path print |
+| scripts/ | the optimizer, the crossing runs with their configuration, the pulse records, the trim switch's configuration, the pair records' configuration and the supply path print |
 | tests/ | pytest tests of that code and of the symbol's pin order, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the channel's rows, the macro, each drawn cell, the eqamp and the chain's pair), the locked limits and the pending list |
 | doc/ | the datasheet with its table and plot generators, the design review table, the design notes, the optimization, crossing, pulse and switch records, the trim bank's and the eqamp's attempt records and the plot scripts |
 
-The planted faults are a swap of trim0 and trim1 in the macro's schematic, which fails the macro's LVS in `signoff/macro.toml`, the coil typed at 900 pH instead of its value, which fails the model's own f0 row in `signoff/anotau.toml`, and C1's bottom plate drawn onto vss in apcore's layout script, which fails apcore's LVS. That is two slips in circuits and one in layout. The fourth, the eqamp's bypass MIM typed at ten times its value and drawn again by `make layout`, is listed in `signoff/eqamp.toml` and `signoff/chain.toml` against the step row and the pair's gain row. Both rows fail without it, so neither check can count a catch, and both stand in the pending list as listed misses.
+The planted faults are a swap of trim0 and trim1 in the macro's schematic, which fails the macro's LVS in `signoff/macro.toml`, the coil typed at 900 pH instead of its value, which fails the model's own f0 row in `signoff/anotau.toml`, and C1's bottom plate drawn onto vss in apcore's layout script, which fails apcore's LVS. That is two slips in circuits and one in layout. Two more come with the eqamp. Its emitter bypass MIM typed at ten times its area (23 pF) cannot be drawn within the cell's outline, and `make layout` refuses it with a message, which `signoff/eqamp.toml` checks. Its coil typed at 1.5 times its value (600 pH) moves the eqamp's gain peak to about 23 GHz, which the eqamp_peak row of `signoff/chain.toml` catches.
 
 The measurement code uses numpy, scipy and scikit-rf, pinned in `requirements.txt`.
