@@ -419,7 +419,7 @@ The pair is one section followed by its eqamp on the 1 nH feed, the load copy on
 .. image:: datasheet_pair.png
    :alt: pair gain at the eight gain codes at typical and slow, with the section's own ratio
 
-The pair's gain row (within 0.75 dB of 0 dB) is met at typical and fast and missed at slow, where the top code lacks about 4 dB. Its ripple row (1.2 dB) is missed at every corner, because the drawn tank peaks near 27 GHz in the band. The eqamp's largest Vce at 1.65 V is 1.30 V, and the pair settles after a supply ramp and an input spike at code 7. Note that the gain steps are not monotonic at slow and typical between codes 3 and 4, where the emitter bits open and the load shunt turns off at once. The design notes give the eqamp's input impedance against the section's output (the sum stays capacitive from 2 to 60 GHz, with at least 4.9 ohm of resistance) and the pair at the passive crossings, and the project's pending list the attempts.
+The pair's gain row (within 0.75 dB of 0 dB) is met at typical and fast and missed at slow, where the top code lacks about 4 dB. Its ripple row (1.2 dB) is missed at every corner, because the drawn tank peaks near 27 GHz in the band. The eqamp's largest Vce at 1.65 V is 1.30 V, and after a supply ramp and an input spike at code 7 the pair's output moves by 0.035 mV at typical, 0.306 mV at slow and 0.052 mV at fast in the late window. Note that the gain steps are not monotonic at slow and typical between codes 3 and 4, where the emitter bits open and the load shunt turns off at once. The design notes give the eqamp's input impedance against the section's output (the sum stays capacitive from 2 to 60 GHz, with at least 4.9 ohm of resistance) and the pair at the passive crossings, and the project's pending list the attempts.
 
 Application notes
 -----------------

@@ -491,3 +491,7 @@ Driven by a copy of the eqamp and loaded by the eqamp at the chosen code, the se
 Signal on the rail with the coil eqamp
 --------------------------------------
 The pair bench measures v(vdd)/v(sin) on the 1 nH feed at the chosen codes, once with the eqamp on the shared rail and once on a stiff source of its own (chain run of 2026-12-21, extracted): -41.9 and -41.4 dB at typical, -49.9 and -43.5 dB at slow, -39.1 and -40.6 dB at fast, each the peak over 20 to 36 GHz. The eqamp adds at most 1.4 dB (fast), and at slow its current on the rail partly cancels the section's.
+
+Pair's stability transient at slow
+----------------------------------
+With the drive copy in the fixture, the ramp-and-spike transient at slow did not finish within sign-off's 30 minutes (first chain run of 2026-12-21), while typical took about 8 minutes. A 25 ns look at slow (scratch deck, not kept) showed no oscillation, only the section's slow start-up: its output settles from about 1.04 V to 0.58 V between 18 and 25 ns after the ramp starts. The stability, power and Vce decks now drive the section from 50 ohm (benches/pair_direct.spice), as the first pair's did, and the transient puts the spike at 60 ns and ends at 115 ns instead of 100 and 155 ns. At slow it takes about 17 minutes. The output still moves 4.6 mV in the 5 ns before the spike at slow (1.2 mV at typical and 0.3 mV at fast, chain run), so the 0.31 mV that the late window reads at slow holds the tail of that start-up as well as any ringing. The pair bench itself keeps the drive copy, and the chain's own stability bench will need it, since the chain drives its inner sections from eqamps (pending list, pair-drive-transient).

@@ -156,7 +156,7 @@ signoff/eqamp.toml judges the cell alone at typical, slow, slow_cold and fast: D
 | Eqamp's gain peak at code 7 in the pair | at least 25 GHz | 27.0 GHz | 26.0 GHz | 27.75 GHz |
 | Largest eqamp HBT Vce at 1.65 V, -14 dBm tone, code 7 | at most 1.5 V | 1.23 V (-20 C) | 1.14 V (-20 C) | 1.30 V (-20 C) |
 | Eqamp supply current, typical | at most 4.3 mA | 4.15 mA | | |
-| Pair output ringing after ramp and spike, code 7 | at most 1 mV | | | |
+| Pair output ringing after ramp and spike, code 7 | at most 1 mV | 0.035 mV | 0.306 mV | 0.052 mV |
 
 The coil raised the eqamp's ceiling by 2.2 to 2.8 dB over the first, resistive eqamp, and the pair's gain row is now met at typical and fast. At slow the top code still lacks about 4 dB, because the drawn tank and input carry about 2 dB more capacitance than the schematic and the section loses more when a tuned eqamp drives it. The tank peaks near 27 GHz, so the pair's ripple stays far over its row. The design notes give the gate, the choice of load and code, the extracted tank, the ripple bound, the eqamp's input impedance against the section's output and the pair at the passive crossings. Three attempts for each missed row are recorded in doc/eqamp_attempts/, and `signoff/pending` lists the rows, so both configurations end SIGNOFF OPEN. The datasheet gives the eqamp's gain at each code and the pair's response.
 
@@ -171,7 +171,7 @@ make channel
 make test
 ```
 
-`bash .ci/run` is what CI runs: the tests, the layouts, then `signoff run` on every configuration in `signoff/`, then the pending list. It checks that xschem is installed and stops with a message if not, because the symbol's test needs it. Each configuration's time on 8 cores, from the CI run of 2026-12-21 on this tree (`bash .ci/run` on a clean clone with an empty HOME):
+`bash .ci/run` is what CI runs: the tests, the layouts, then `signoff run` on every configuration in `signoff/`, then the pending list. It checks that xschem is installed and stops with a message if not, because the symbol's test needs it. Each configuration's time on 8 cores: signoff/anotau.toml, macro.toml and the leaves from the CI run of commit c6c877e (`bash .ci/run` on a clean clone with an empty HOME), signoff/eqamp.toml and chain.toml from `signoff run` of 2026-12-21 on this tree, while the other configurations ran beside them:
 
 | Configuration | Time |
 |---|---|
@@ -179,10 +179,10 @@ make test
 | signoff/macro.toml, DRC, LVS, LEF, outline, power and the trim-pin fault | 14 s |
 | signoff/railf.toml | 8 s |
 | signoff/bias.toml, infol.toml, apcore.toml, trim.toml, outbuf.toml | 8 to 14 s each, 48 s in all |
-| signoff/eqamp.toml, DRC, LVS, area, gate, Vbc and step rows at four corners, the bypass-MIM fault | @EQTIME@ |
-| signoff/chain.toml, the pair's rows at three corners, its stability transient and the eqamp coil fault | @CHTIME@ |
+| signoff/eqamp.toml, DRC, LVS, area, gate, Vbc and step rows at four corners, the bypass-MIM fault | about 35 s |
+| signoff/chain.toml, the pair's rows at three corners, its stability transient and the eqamp coil fault | 19 min 30 s |
 
-With the set-up, the tests and the layouts, the whole CI run took 22 min 21 s.
+With the set-up, the tests and the layouts, the whole CI run took 22 min 21 s on commit c6c877e. The chain's configuration now takes about 13 minutes more, most of it the pair's stability transient at slow (about 17 minutes on its own), which sets the chain's time because the corners run side by side.
 
 To run one bench at one corner while you work, give the bench and the corner:
 
