@@ -8,9 +8,7 @@ XCin in base cap_cmim w=25.82u l=25.82u
 * base feed from the replica, 500 ohm
 XRb iref base vss rppd w=0.5u l=0.695u
 
-* amplifier, 6 emitters at about 0.7 mA each
-* Six emitters put RE near 5 ohm, and the lower density keeps fT up at the
-* small Vcb that the slow corner leaves.
+* amplifier, 6 emitters at about 0.7 mA each, RE near 5 ohm
 XQ1 out base emit vss npn13G2 Nx=6
 
 * load, the coil on lc and lt outside the cell
