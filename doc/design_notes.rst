@@ -390,15 +390,15 @@ The first scratch decks named the eqamp's load top lt in the fixture, and every 
 
 Eqamp's bias held over temperature
 ----------------------------------
-The replica sets Q1's emitter drop to Ir Rr less the Vbe difference of Qr (0.2 mA on one emitter) and Q1 (about 0.7 mA on each of six). That difference grows with temperature, and beta falls at the slow corner, so the first eqamp ran at 4.1 mA at typical and 3.6 mA at slow. Qr's base now takes iref through 150 kohm, whose drop rises as beta falls and lifts the base voltage at the hot corners. In the eqamp run the supply current at code 0 is 4.16 mA at typical, 4.03 mA at slow, 3.74 mA at slow_cold and 4.16 mA at fast (gain bench, extracted). XRrb is the longest device in the cell (288 um of 0.5 um rppd, in seven segments).
+The replica sets Q1's emitter drop to Ir Rr less the Vbe difference of Qr (0.2 mA on one emitter) and Q1 (about 0.7 mA on each of six). That difference grows with temperature, and beta falls at the slow corner, so the first eqamp ran at 4.1 mA at typical and 3.6 mA at slow. Qr's base now takes iref through 150 kohm, whose drop rises as beta falls and lifts the base voltage at the hot corners. In the eqamp run the supply current at code 0 is 4.16 mA at typical, 4.03 mA at slow, 3.74 mA at slow_cold and 4.15 mA at fast (gain bench, extracted). XRrb is the longest device in the cell (288 um of 0.5 um rppd, in seven segments).
 
 Extraction loaded the eqamp's tank
 ----------------------------------
-The first drawing of the coil eqamp lost about 5 dB at code 7 against its schematic (``signoff sim signoff/eqamp.toml gain`` at slow, 11.0 against 17.0 dB), and its gain fell across the band instead of rising. The extraction put 16 fF from out to vss, 12 fF from lc to vss, 4 fF from the base to out and 2.6 fF from in to out, because out and lc ran as full Metal1 to TopMetal2 stacks along the 48 um strip that holds XRs, beside XCin, and out reached its pin as a 45 um TopMetal2 plate. The bands along XRs now stay on Metal1 and Metal2 and rise only at their ends, and out leaves on a 2 um line, which brought the four figures to 12.4, 9.7, 1.4 and 0.7 fF. The remaining tank capacitance still moved the load's resonance below the band with the schematic's 552 pH coil. Sweeps of the coil on the extracted eqamp in the pair (hand runs of ``benches/pair.py``, scratch trees, not kept) put its best value at 400 pH with 500 ohm across it, where the pair's codes land inside the range at typical and fast, and circuit/eqcoil.spice now holds 400 pH. Removing every extracted capacitor from the eqamp's netlist gave back about 1 dB at code 7 at slow, and the capacitance on in and the base about 0.8 dB of it.
+The first drawing of the coil eqamp lost about 5 dB at code 7 against its schematic (``signoff sim signoff/eqamp.toml gain`` at slow, 11.0 against 17.0 dB), and its gain fell across the band instead of rising. The extraction put 16 fF from out to vss, 12 fF from lc to vss, 4 fF from the base to out and 2.6 fF from in to out, because out and lc ran as full Metal1 to TopMetal2 stacks along the 48 um strip that holds XRs, beside XCin, and out reached its pin as a 45 um TopMetal2 plate. The bands along XRs now stay on Metal1 and Metal2 and rise only at their ends, and out leaves on a 2 um line, which brought the four figures to 12.4, 9.7, 1.4 and 0.7 fF. The remaining tank capacitance still moved the load's resonance below the band with the schematic's 552 pH coil. Sweeps of the coil on the extracted eqamp in the pair (hand runs of ``benches/pair.py``, scratch trees, not kept) put its best value at 400 pH with 500 ohm across it, where the pair's codes land inside the range at typical and fast, and circuit/eqcoil.spice now holds 400 pH. With a 500 pH coil, removing every extracted capacitor from the eqamp's netlist gave back about 1.2 dB at code 7 at slow on the 25 ohm gain bench, and removing those on in and the base alone about 0.9 dB (scratch decks, not kept).
 
 Idle Vbc of the eqamp
 ---------------------
-The vbc bench (``benches/eqamp_vbc.sp``) ramps the supply and reads Q1's base less its collector after 35 ns, with the gain pins open. The coil eqamp gives +0.017 V at slow_cold, -0.012 V at slow, -0.159 V at typical and -0.329 V at fast (eqamp run, extracted), against the row's +0.15 V. The first eqamp, whose 110 ohm load dropped 0.45 V, gave +0.238 V at slow_cold and +0.013 V at typical on its extracted layout (the same deck with that cell's ports, ``signoff sim`` of a configuration that adds the slow_cold corner to signoff/eqamp.toml of commit 29fee14, run on 2026-12-21).
+The vbc bench (``benches/eqamp_vbc.sp``) ramps the supply and reads Q1's base less its collector after 35 ns, with the gain pins open. The coil eqamp gives +0.078 V at slow_cold, +0.055 V at slow, -0.096 V at typical and -0.273 V at fast (eqamp run, extracted), against the row's +0.15 V. The first eqamp, whose 110 ohm load dropped 0.45 V, gave +0.238 V at slow_cold and +0.013 V at typical on its extracted layout (the same deck with that cell's ports, ``signoff sim`` of a configuration that adds the slow_cold corner to signoff/eqamp.toml of commit 29fee14, run on 2026-12-21).
 
 Eqamp's input against the section's output
 ------------------------------------------
@@ -482,7 +482,7 @@ The first eqamp's figures are from the chain run of commit 29fee14 and its bound
      - 3 of 3
      - 1 of 7
 
-The coil raised the ceiling by 2.2 to 2.8 dB, and the 3-bit code spans 4.8 to 5.4 dB over its codes, so the gain row is now met at typical and fast. The pair also drives its section from a copy of the eqamp now, which lowers the section's gain at 28 GHz by about 2 dB at typical and slow against the 50 ohm drive of the first pair bench (-15.55 and -18.28 dB against -13.37 and -15.87 dB), and the coil eqamp's gain rises with the code less at slow, so slow keeps the top code and misses the row by 3.9 dB.
+The coil raised the ceiling by 2.2 to 2.8 dB, and the 3-bit code spans 2.5 dB at slow, 3.7 dB at typical and 5.4 dB at fast, so the gain row is now met at typical and fast. The pair also drives its section from a copy of the eqamp now, which lowers the section's gain at 28 GHz by about 2 dB at typical and slow against the 50 ohm drive of the first pair bench (-15.55 and -18.28 dB against -13.37 and -15.87 dB), and the coil eqamp's gain rises with the code less at slow, so slow keeps the top code and misses the row by 3.9 dB.
 
 Pair ripple with the coil eqamp
 -------------------------------

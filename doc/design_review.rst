@@ -165,12 +165,12 @@ The architecture was reviewed before any design work, by reading and hand calcul
    * - DR31
      - serious
      - A chain with no eqamp after its fourth section would give about -16 dB of S21 at typical and -27 dB at slow against the -10 dB row, and would pass the last section's fall across the band on to the chain's ripple.
-     - The eqamp is built and drawn (circuit/eqamp.spice, 5760 um^2), and the chain's configuration starts with one pair, a section and its eqamp. The four pairs, refs with nine outputs and the chain's power row are not built. On the pair the eqamp falls short: -3.76 dB at typical and -8.05 dB at slow at the top gain code, so four such pairs would still miss the S21 row (design notes, Equalizing amplifier short of the pair's gain).
+     - The eqamp is built and drawn (circuit/eqamp.spice, redrawn around its coil, 5712 um^2), and the chain's configuration starts with one pair, a section and its eqamp. The four pairs, refs with nine outputs and the chain's power row are not built. On the pair the coil eqamp gives -0.25 dB at typical and +0.12 dB at fast, but -4.62 dB at slow at its top code, so four such pairs would still miss the S21 row at slow (design notes, Pair with the coil eqamp, before and after).
      - The pair rows of the chain run (gain, ripple, steps, code) at typical, slow and fast. The chain's S21 and ripple rows come in the last item.
    * - DR32
      - serious
      - A gain set by a resistor ratio is the same at every corner, while the section's gain at 28 GHz spans -9.1 to -15.6 dB over the six corners, so a pair window of -2 to +1 dB could not hold while the eqamp's own gain row passed.
-     - The eqamp has a 2-bit static gain code (g0, g1, open pins give code 0) that switches three series-RC branches onto Q1's emitter, and the pair bench chooses it after the trim code. The pair rows are set as planned. The code spans 3.2 dB at typical, in steps of 0.82 to 1.43 dB on the eqamp alone, but the smallest step is 0.59 dB at slow, and the pair's gain misses its window at every corner, because the eqamp is 4 dB short of gain at typical. Both stand in the pending list with three recorded attempts each (doc/eqamp_attempts/).
+     - The eqamp has a 3-bit static gain code (g0 to g2, open pins give code 0, see DR41), and the pair bench chooses it after the trim code. The code spans 3.7 dB at typical in the pair, and the pair's gain lands in its window at typical and fast, but not at slow, and the eqamp's smallest step misses its 0.8 dB row at every corner. Both stand in the pending list with three recorded attempts each (doc/eqamp_attempts/).
      - The eqamp run's step row at typical, slow and fast, and the chain run's pair rows.
    * - DR33
      - serious
@@ -190,8 +190,8 @@ The architecture was reviewed before any design work, by reading and hand calcul
    * - DR36
      - minor
      - The drafted chain fault (the fourth section fed from the far end of the feed) gives that section a stiffer supply, which improves the isolation row, and a patch of the drawn chain's schematic reaches LVS only.
-     - The fault is built as planned: tests/faults/eqamp_bypass_10x.patch types the bypass MIM at ten times its area, and ``make layout`` draws it again, so LVS follows it. It is listed in the faults of both the chain run (against the pair's gain row) and the eqamp run (against the step row). Neither check can count a catch, because both rows already fail without the fault, and the fault raises the pair's gain, which the short eqamp welcomes. Both stand in the pending list as listed misses. The isolation row is not built.
-     - The faults check of the chain run and of the eqamp run, both listed misses for now.
+     - The pair's fault was first built as planned, the bypass MIM typed at ten times its area and drawn again by ``make layout``. Both rows it aimed at failed without it, so it stood as a listed miss. Re-based on the coil eqamp (DR44), the slip no longer fits the cell's outline and ``make layout`` refuses it, which the eqamp run checks. The chain run's fault is now the eqamp's coil at 1.5 times its value, caught by the eqamp_peak row. The isolation row is not built.
+     - The faults check of the eqamp run and of the chain run.
    * - DR37
      - minor
      - The chain holds about five sections' worth of devices, so a ramp-and-spike transient at today's step would take 25 to 30 minutes a corner on top of the section's.
@@ -200,12 +200,12 @@ The architecture was reviewed before any design work, by reading and hand calcul
    * - DR38
      - minor
      - The eqamp's output-pole budget took 22 fF for the next macro's input, which measures about 34 fF (48 - j166 ohm at 28 GHz), so a 45 GHz pole would fall to about 37 GHz. The chain's iref pin is the diode of refs, from which the host sinks current, the opposite of the macro's pin, so a fixture copied from the macro's would leave the chain unbiased.
-     - The eqamp's gain row and the pair bench load the eqamp with the extracted load copy (bias and infol from their own extraction), whose input is the 34 fF of the measured figure. The eqamp's output pole, 110 ohm on about 48 fF, lies near 30 GHz by hand, below the 45 GHz budget, and the pending list says so. The eqamp's iref pin takes 200 uA into Qr's collector at about 1.0 V, sourced from vdd by a PMOS mirror in the pair fixture. The chain's refs and its fixture are not built.
+     - The eqamp's gain row and the pair bench load the eqamp with the extracted load copy (bias and infol from their own extraction), whose input is the 34 fF of the measured figure. The first eqamp's output pole, 110 ohm on about 48 fF, lay near 30 GHz by hand. The coil eqamp's tank takes that capacitance in and peaks at 26 to 27.75 GHz (eqamp_peak row). Its iref pin takes 200 uA into Qr's collector at 1.10 to 1.15 V, sourced from vdd by a wide PMOS mirror in the pair fixture. The chain's refs and its fixture are not built.
      - The eqamp run's step row and the chain run's pair rows. The chain's fixture comes in the third item.
    * - DR39
      - serious
      - A cascode on the tuned eqamp leaves Q1's collector a Vbe under vdd while its base sits near 1.0 V: Vbc +0.37 V at typical and +0.70 V at 1.35 V and -20 C.
-     - No cascode. The coil spans the load, the load top's own 40 ohm takes the DC drop, and Q1's emitter sits at about 0.25 V. Idle Vbc is +0.017 V at slow_cold (the first eqamp +0.238 V), and Vce at 1.65 V stays under the row.
+     - No cascode. The coil spans the load, the load top's own 55 ohm takes the DC drop, and Q1's emitter sits at about 0.25 V. Idle Vbc is +0.078 V at slow_cold (the first eqamp +0.238 V), and Vce at 1.65 V is at most 1.30 V.
      - Eqamp run, vbc row at typical, slow, slow_cold and fast. Chain run, eqamp_vce row.
    * - DR40
      - serious
@@ -215,7 +215,7 @@ The architecture was reviewed before any design work, by reading and hand calcul
    * - DR41
      - serious
      - A binary ladder of conductances on one node cannot hold all seven steps between 0.8 and 1.5 dB, and decoded branches compress the slow steps.
-     - Bits 0 and 1 short the two resistors of a series chain on the emitter, whose dB add almost evenly, and bit 2 is a PMOS shunt across the load, a separate factor. The steps still scale with the transistor: about 0.4 to 0.6 dB at slow against 1.1 to 1.4 dB at fast, so the eqamp's 0.8 dB row stays missed at slow while the pair's 1.5 dB row holds at fast.
+     - Bits 0 and 1 short the two resistors of a series chain on the emitter, whose dB add almost evenly, and bit 2 is a PMOS shunt across the load, a separate factor. The steps still scale with the transistor: the pair's largest step is 0.61 dB at slow against 1.17 dB at fast, and the step from code 3 to 4 is the smallest, so the eqamp's 0.8 dB row is missed at every corner while the pair's 1.5 dB row holds.
      - Eqamp run, step_min row. Chain run, pair_step row.
    * - DR42
      - serious
