@@ -72,7 +72,7 @@ Ports and operating conditions
      - Emitter follower output, 0.59 V DC. It drives the next section's input or a load of the same kind (the benches load it with a copy of the input follower).
    * - iref
      - input
-     - 200 uA reference current into the pin. The pin sits at vt less the helper's Vsg, 0.38 V at typical, so at least 0.95 V is left for your current source at every corner.
+     - 200 uA reference current into the pin. The pin sits at vt less the helper's Vsg, 0.38 V at typical, so at least 0.95 V is left for your current source at every corner. The current must flow whenever vdd is up.
    * - trim0, trim1, trim2
      - input
      - Static trim code from a 1.2 V logic supply (1.08 to 1.32 V), trim0 the LSB. Each pin is held at vss through an rppd pull-down and draws about 24 uA when driven high through 1 kohm.
@@ -427,7 +427,7 @@ Application notes
 Biasing the iref pin
 ~~~~~~~~~~~~~~~~~~~~
 
-Feed 200 uA into iref from vdd through a PMOS mirror or any current source that works down to 0.95 V of headroom. The pin sits near 0.4 V (0.37 to 0.42 V over the corners). The stages' bias is derived from this current, so its accuracy sets the section's currents.
+Feed 200 uA into iref from vdd through a PMOS mirror or any current source that works down to 0.95 V of headroom. The pin sits near 0.4 V (0.37 to 0.42 V over the corners). The stages' bias is derived from this current, so its accuracy sets the section's currents. Keep the 200 uA flowing whenever vdd is up, and power the section down by its supply, not by its reference. Without iref the stages carry almost no current, so Q1's collector rises to vdd and its Vce exceeds 1.5 V at a 1.65 V supply.
 
 Driving the trim pins
 ~~~~~~~~~~~~~~~~~~~~~

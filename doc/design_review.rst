@@ -247,3 +247,8 @@ The architecture was reviewed before any design work, by reading and hand calcul
      - A coil load without a cascode puts a negative resistance at Q1's base below the tank's resonance.
      - The pair's ramp-and-spike bench runs at code 7. The design notes give the eqamp's input impedance from 2 to 60 GHz against the section's output impedance at code 7, with the net resistance where the net reactance crosses zero (``make pair-records``).
      - Chain run, pair_stability row. The impedance record in the design notes.
+   * - DR48
+     - minor
+     - With iref off and vdd up, Q1's Vce nears the rail, above 1.5 V at 1.65 V.
+     - The datasheet and README say iref must flow whenever vdd is up.
+     - No bench; outside the operating conditions.

@@ -21,7 +21,7 @@ anotau is a 28 GHz second-order all-pass delay section in IHP SG13G2, built as a
 | vdd, vss | supply | 1.35 to 1.65 V |
 | in | input | from a 50 ohm source, AC-coupled |
 | out | output | follower output, drives the next section's input follower |
-| iref | input | 200 uA reference current into the pin, which sits near 0.4 V |
+| iref | input | 200 uA reference current into the pin, which sits near 0.4 V; it must flow whenever vdd is up |
 | trim0, trim1, trim2 | input | static trim code from the 1.2 V domain; open pins give code 0 |
 | la, lb | tank | pads of the tank coil (641 pH, Q of 8 at 28 GHz), which stays outside the macro |
 
