@@ -250,6 +250,13 @@ for bit in bits:
 rect("Metal1", bar[0], rail, bar[1], max(box.top for box in vss_heads))
 rect("Metal1", bar[0], rail, t_right, rail + 0.6)
 place("substrate tap", "ptap1", {}, bar[0] - 0.09, -0.39)
+
+# second tap under the outer end of the widest switch, clear of the plates,
+# so that every part of each switch's N+Activ is within 20 um of a tie
+# (LU.b), on a Metal1 strap down to the rail
+tap_x, tap_y = snap(slices[bits[-1]]["right"] - 1.5), snap(-bank_top - 1.0)
+place("substrate tap", "ptap1", {}, tap_x - 0.39, tap_y - 0.39)
+rect("Metal1", tap_x - 0.15, rail, tap_x + 0.15, tap_y)
 cell.label("Metal1", "vss", bar[0] + 0.05, -0.2, bar[1] - 0.05, 0.2)
 
 # Rg: g on its left head, t on its right head
