@@ -99,6 +99,10 @@ Buried layer neck at the helper's well tap
 ------------------------------------------
 The first DRC run of the drawn bias cell failed NBL.a (nBuLay at least 1 um wide) twice at the helper's n-well tap. The kit derives nBuLay 1 um inside every n-well wider than 3 um, and the ntap1's own nBuLay overlapped that region only in part, leaving a neck under 1 um. The tap now sits at mid-height beside the helper, with the n-well drawn 1 um beyond the tap's nBuLay, so the two regions merge.
 
+Substrate ties within 20 um of every part of N+Activ
+----------------------------------------------------
+The kit's latch-up rule LU.b asks for a substrate tie within 20 um of each part of N+Activ outside NWell. Its deck, as the sign-off runs it, flags only an N+Activ polygon with no part within that distance, so a long device passes while its far end lies beyond it. The trim bank's widest switch runs from x = 19.19 to 27.31 um, more than 20 um from the tap by the vss bar at the bank's left edge, so a second tap sits under that switch's outer end, on a Metal1 strap down to the vss rail, outside the plates' footprint. A scratch KLayout script, not kept, which takes N+Activ in PWell less the ties grown by 20 um, found no part beyond on any of the eight drawn cells of `make layout` (run of 2026-12-24); the sign-off does not check this, so each layout script keeps its ties by placement.
+
 Least loss and stray of the trim switch
 ---------------------------------------
 Each bit of the bank is a unit MIM on each side of one switch, with the switch width following the bit. At code 7 the bank's series resistance is the switch's, so the added tank loss is r_add = omega L p / Q_bank = omega^2 L p Ron Cbit, with Cbit the series pair of a bit's units. At code 0 the larger side's stray is close to Cunit x / (1 + x) summed over the bits, where x is the switch node's capacitance to vss over the unit's (junction, pull-down and wiring). The range the bank gives is close to the units' series capacitance over (1 + x), less the switch's drain-to-source capacitance. For a fixed range the product of loss and stray is therefore close to omega^2 L p times the range times Ron Coff, whatever the switch width and unit size. Wider switches move loss into stray, and only a better Ron Coff or a smaller range lowers both.
