@@ -200,7 +200,7 @@ The model also carries long records of frequency-coded pulses through one sectio
 Layout
 ------
 
-The macro is 218.46 by 173.49 um (37901 um2). One klayout.db script places the six drawn cells as instances and joins them with straight metal, and the macro passes DRC, LVS against circuit/anotau.spice and the lef check of its abstract in its own sign-off configuration (``signoff run signoff/macro.toml`` of 2026-12-21, SIGNOFF PASS). Each cell also passes DRC and LVS in its own configuration. ``make layout`` writes the GDS to build/gds/anotau.gds and the LEF to build/lef/anotau.lef.
+The macro is 218.46 by 173.49 um (37901 um2). One klayout.db script places the six drawn cells as instances and joins them with straight metal, and the macro passes DRC, LVS against circuit/anotau.spice and the lef check of its abstract in its own sign-off configuration (``signoff run signoff/macro.toml`` of 2026-12-24, SIGNOFF PASS). Each cell also passes DRC and LVS in its own configuration. ``make layout`` writes the GDS to build/gds/anotau.gds and the LEF to build/lef/anotau.lef.
 
 .. image:: layout_anotau.png
    :alt: anotau hard macro, leaves as named frames, with the macro's wiring and pins
@@ -382,7 +382,7 @@ The gain at 28 GHz from a 25 ohm source into the load copy, and the gate figure 
      - -0.273 V
      - 4.15 mA
 
-The pair is one section followed by its eqamp on the 1 nH feed, the load copy on the eqamp's output, the section driven by a copy of the eqamp at the same gain code. Its bench (``benches/pair.py``) picks the trim code from the section's own ratio at gain code 4, as the section's bench does, then the gain code whose pair gain at 28 GHz lies nearest 0 dB. The figures are from the chain's sign-off run of 2026-12-21 (``signoff run signoff/chain.toml``, extracted macro and eqamp):
+The pair is one section followed by its eqamp on the 1 nH feed, the load copy on the eqamp's output, the section driven by a copy of the eqamp at the same gain code. Its bench (``benches/pair.py``) picks the trim code from the section's own ratio at gain code 4, as the section's bench does, then the gain code whose pair gain at 28 GHz lies nearest 0 dB. The figures are from the chain's sign-off run of 2026-12-24 (``signoff run signoff/chain.toml``, extracted macro and eqamp):
 
 .. list-table::
    :header-rows: 1
@@ -419,7 +419,7 @@ The pair is one section followed by its eqamp on the 1 nH feed, the load copy on
 .. image:: datasheet_pair.png
    :alt: pair gain at the eight gain codes at typical and slow, with the section's own ratio
 
-The pair's gain row (within 0.75 dB of 0 dB) is met at typical and fast and missed at slow, where the top code lacks about 4 dB. Its ripple row (1.2 dB) is missed at every corner, because the drawn tank peaks near 27 GHz in the band. The eqamp's largest Vce at 1.65 V is 1.30 V, and after a supply ramp and an input spike at code 7 the pair's output moves by 0.035 mV at typical, 0.306 mV at slow and 0.052 mV at fast in the late window. Note that the gain steps are not monotonic at slow and typical between codes 3 and 4, where the emitter bits open and the load shunt turns off at once. The design notes give the eqamp's input impedance against the section's output (the sum stays capacitive from 2 to 60 GHz, with at least 4.9 ohm of resistance) and the pair at the passive crossings, and the project's pending list the attempts.
+The pair's gain row (within 0.75 dB of 0 dB) is met at typical and fast and missed at slow, where the top code lacks about 4 dB. Its ripple row (1.2 dB) is missed at every corner, because the drawn tank peaks near 27 GHz in the band. The eqamp's largest Vce at 1.65 V is 1.30 V, and after a supply ramp and an input spike at code 7 the pair's output moves by 0.035 mV at typical, 0.307 mV at slow and 0.052 mV at fast in the late window. Note that the gain steps are not monotonic at slow and typical between codes 3 and 4, where the emitter bits open and the load shunt turns off at once. The design notes give the eqamp's input impedance against the section's output (the sum stays capacitive from 2 to 60 GHz, with at least 4.9 ohm of resistance) and the pair at the passive crossings, and the project's pending list the attempts.
 
 Application notes
 -----------------

@@ -27,7 +27,7 @@ anotau is a 28 GHz second-order all-pass delay section in IHP SG13G2, built as a
 
 ## Results
 
-Every figure below is from the sign-off run `signoff run signoff/anotau.toml` of 2026-12-21 on this tree. The whole hard macro is simulated from its extracted layout (capacitance only, Magic), so the wiring between the cells is the drawn wiring, and the coil from its schematic in the bench fixture. The Netlist column gives the mark of each figure. The sign-off's own table labels these runs "schematic", because the coil is a schematic cell. Each figure is taken after the best trim code, the code whose f0 lies nearest 28 GHz. The corners are the four locked ones and the two passive crossings (slow transistors with fast passives, fast transistors with slow passives), which are corners of the configuration too.
+Every figure below is from the sign-off run `signoff run signoff/anotau.toml` of 2026-12-24 on this tree. The whole hard macro is simulated from its extracted layout (capacitance only, Magic), so the wiring between the cells is the drawn wiring, and the coil from its schematic in the bench fixture. The Netlist column gives the mark of each figure. The sign-off's own table labels these runs "schematic", because the coil is a schematic cell. Each figure is taken after the best trim code, the code whose f0 lies nearest 28 GHz. The corners are the four locked ones and the two passive crossings (slow transistors with fast passives, fast transistors with slow passives), which are corners of the configuration too.
 
 | Row | Limit | Typical | Worst corner | Netlist |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ The configuration also holds the project's own rows at every corner: the fit's r
 
 ## Hard macro
 
-anotau is one layout, `layout/anotau.py`, which reads the six drawn cells' GDS files and places them as instances, joined by straight metal: bias under infol in the left column, apcore turned over its diagonal so that its coil pads face the top edge, trim and outbuf in a band above apcore, either side of the collector's riser, and railf in the column right of apcore, under outbuf. A TopMetal1 bus along the vss rail, under the cells, carries railf's feed to the input follower. railf's feed to R2's top runs on TopMetal1 to apcore's feed pin, and its feed to the output follower meets that cell's strap. No leaf is redrawn there, and the script names each feature it joins by the leaf's own coordinates. The outline is 218.46 by 173.49 um, 37901 um2 against the 40000 um2 row, from `signoff run signoff/macro.toml` of 2026-12-21, which also holds zero DRC errors, an LVS match of the macro and of each leaf, the LEF and the macro's supply power at 1.5 V (14.6 mW at typical, 14.3 to 14.9 mW over typical, slow and fast, extracted, whole macro). That configuration ends SIGNOFF PASS.
+anotau is one layout, `layout/anotau.py`, which reads the six drawn cells' GDS files and places them as instances, joined by straight metal: bias under infol in the left column, apcore turned over its diagonal so that its coil pads face the top edge, trim and outbuf in a band above apcore, either side of the collector's riser, and railf in the column right of apcore, under outbuf. A TopMetal1 bus along the vss rail, under the cells, carries railf's feed to the input follower. railf's feed to R2's top runs on TopMetal1 to apcore's feed pin, and its feed to the output follower meets that cell's strap. No leaf is redrawn there, and the script names each feature it joins by the leaf's own coordinates. The outline is 218.46 by 173.49 um, 37901 um2 against the 40000 um2 row, from `signoff run signoff/macro.toml` of 2026-12-24, which also holds zero DRC errors, an LVS match of the macro and of each leaf, the LEF and the macro's supply power at 1.5 V (14.6 mW at typical, 14.3 to 14.9 mW over typical, slow and fast, extracted, whole macro). That configuration ends SIGNOFF PASS.
 
 | Pin | Edge | Metal | Place (um from the lower left corner) | DC level at typical |
 |---|---|---|---|---|
@@ -98,7 +98,7 @@ Neither the GDS nor the LEF is committed. The symbol has no schematic of its own
 
 ## Drawn cells
 
-The five active cells, the supply filters and the eqamp are drawn by one short klayout.db script each (`layout/`), from the kit's PCells with the sizes read from the cell's SPICE file, so new values need no edit of a script. `make layout` writes them to `build/gds/`. Each has its own configuration of kind analog at the typical, slow and fast corners, with zero DRC errors and an LVS match required, an area row and one electrical row on the block alone. Figures are from `signoff run signoff/CELL.toml` of 2026-12-21 on this tree, on the extracted cell. The coil stays outside, and the hard macro above joins the six cells. The eqamp stands beside the macro (below).
+The five active cells, the supply filters and the eqamp are drawn by one short klayout.db script each (`layout/`), from the kit's PCells with the sizes read from the cell's SPICE file, so new values need no edit of a script. `make layout` writes them to `build/gds/`. Each has its own configuration of kind analog at the typical, slow and fast corners, with zero DRC errors and an LVS match required, an area row and one electrical row on the block alone. Figures are from `signoff run signoff/CELL.toml` of 2026-12-24 on this tree, on the extracted cell. The coil stays outside, and the hard macro above joins the six cells. The eqamp stands beside the macro (below).
 
 | Cell | Area (limit) | Row on the block alone | Typical | Worst corner |
 |---|---|---|---|---|
@@ -142,7 +142,7 @@ The eqamp (circuit/eqamp.spice) is the gain stage that follows each section in t
 | g0, g1, g2 | input, top edge, Metal3 at x = 9.63, 13.07, 16.51 | static gain code from the 1.2 V domain, 0 when open |
 | vdd, vss | supply, the macro's rails | 4.15 mA at typical |
 
-signoff/eqamp.toml judges the cell alone at typical, slow, slow_cold and fast: DRC, LVS, the area, the gate (code 7 driven by a copy of the section's output follower, at least 16.3 dB), Q1's idle Vbc and the smallest step between codes from a 25 ohm source. signoff/chain.toml judges the pair: one macro with its eqamp, the load copy on the eqamp's output, on the fixture's 1 nH feed, the section driven by a copy of the eqamp at the same gain code, as the chain's inner sections are. Its pair bench searches the trim code on the section's own ratio at gain code 4, then the eight gain codes, and takes the code whose pair gain at 28 GHz lies nearest 0 dB. Figures are from `signoff run signoff/eqamp.toml` and `signoff run signoff/chain.toml` of 2026-12-21 on this tree, extracted macro and extracted eqamp:
+signoff/eqamp.toml judges the cell alone at typical, slow, slow_cold and fast: DRC, LVS, the area, the gate (code 7 driven by a copy of the section's output follower, at least 16.3 dB), Q1's idle Vbc and the smallest step between codes from a 25 ohm source. signoff/chain.toml judges the pair: one macro with its eqamp, the load copy on the eqamp's output, on the fixture's 1 nH feed, the section driven by a copy of the eqamp at the same gain code, as the chain's inner sections are. Its pair bench searches the trim code on the section's own ratio at gain code 4, then the eight gain codes, and takes the code whose pair gain at 28 GHz lies nearest 0 dB. Figures are from `signoff run signoff/eqamp.toml` and `signoff run signoff/chain.toml` of 2026-12-24 on this tree, extracted macro and extracted eqamp:
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -156,7 +156,7 @@ signoff/eqamp.toml judges the cell alone at typical, slow, slow_cold and fast: D
 | Eqamp's gain peak at code 7 in the pair | at least 25 GHz | 27.0 GHz | 26.0 GHz | 27.75 GHz |
 | Largest eqamp HBT Vce at 1.65 V, -14 dBm tone, code 7 | at most 1.5 V | 1.23 V (-20 C) | 1.14 V (-20 C) | 1.30 V (-20 C) |
 | Eqamp supply current, typical | at most 4.3 mA | 4.15 mA | | |
-| Pair output ringing after ramp and spike, code 7 | at most 1 mV | 0.035 mV | 0.306 mV | 0.052 mV |
+| Pair output ringing after ramp and spike, code 7 | at most 1 mV | 0.035 mV | 0.307 mV | 0.052 mV |
 
 The coil raised the eqamp's ceiling by 2.2 to 2.8 dB over the first, resistive eqamp, and the pair's gain row is now met at typical and fast. At slow the top code still lacks about 4 dB, because the drawn tank and input carry about 2 dB more capacitance than the schematic and the section loses more when a tuned eqamp drives it. The tank peaks near 27 GHz, so the pair's ripple stays far over its row. The design notes give the gate, the choice of load and code, the extracted tank, the ripple bound, the eqamp's input impedance against the section's output and the pair at the passive crossings. Three attempts for each missed row are recorded in doc/eqamp_attempts/, and `signoff/pending` lists the rows, so both configurations end SIGNOFF OPEN. The datasheet gives the eqamp's gain at each code and the pair's response.
 
@@ -171,7 +171,7 @@ make channel
 make test
 ```
 
-`bash .ci/run` is what CI runs: the tests, the layouts, then `signoff run` on every configuration in `signoff/`, then the pending list. It checks that xschem is installed and stops with a message if not, because the symbol's test needs it. Each configuration's time on 8 cores: signoff/anotau.toml, macro.toml and the leaves from the CI run of commit c6c877e (`bash .ci/run` on a clean clone with an empty HOME), signoff/eqamp.toml and chain.toml from `signoff run` of 2026-12-21 on this tree, while the other configurations ran beside them:
+`bash .ci/run` is what CI runs: the tests, the layouts, then `signoff run` on every configuration in `signoff/`, then the pending list. It checks that xschem is installed and stops with a message if not, because the symbol's test needs it. Each configuration's time on 8 cores: signoff/anotau.toml, macro.toml and the leaves from the CI run of commit c6c877e (`bash .ci/run` on a clean clone with an empty HOME), signoff/eqamp.toml and chain.toml from `signoff run` of 2026-12-21, while the other configurations ran beside them:
 
 | Configuration | Time |
 |---|---|
